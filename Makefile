@@ -1,0 +1,41 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+CORNER ?= tt
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim wake sizing test check layout model-sweep datasheet clean
+
+# a missed row makes signoff sim exit non-zero; the summary still fails if a figure is missing
+sim:
+	@mkdir -p build
+	-$(SIGNOFF) sim signoff/addit.toml tone --corner $(CORNER) --samples 0 --at pin_dbm=0 --at fin_ghz=12.5 \
+		--out build/sim/tone.$(CORNER) > build/sim.tone.$(CORNER).log
+	$(PYTHON) -m measure.summary tone build/sim.tone.$(CORNER).log
+
+wake:
+	@mkdir -p build
+	-$(SIGNOFF) sim signoff/addit.toml wake --corner $(CORNER) --out build/sim/wake.$(CORNER) \
+		> build/sim.wake.$(CORNER).log
+	$(PYTHON) -m measure.summary wake build/sim.wake.$(CORNER).log
+
+sizing:
+	$(PYTHON) sizing/npn13g2.py
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+check: test
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+layout model-sweep datasheet:
+	@echo "make $@ is not built yet; it stands in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+ADDIT power-down bench
+.include spice/addit.spice
+.include benches/fixture.inc
+
+.param pin_dbm=0 fin_ghz=12.5 iref_ua=0
+.csparam supply={vdd}
+
+vdd vdd 0 {vdd}
+xbalun inp inn addit_balun pin_dbm={pin_dbm} fin_ghz={fin_ghz}
+xreference iref addit_reference iref_ua={iref_ua}
+ven en_source 0 0
+ren en_source en 200
+xdut vdd 0 inp inn outp outn en iref addit
+xload outp outn addit_load
+
+.control
+set noaskquit
+save i(vdd) l.xdut.xlinp.lind#branch l.xdut.xlinn.lind#branch l.xdut.xlmidp.lind#branch
++ l.xdut.xlmidn.lind#branch l.xdut.xloutp.lind#branch l.xdut.xloutn.lind#branch
+
+* asleep with the reference off, then live, 20 ns each, rail current over the last 5 ns
+foreach reference 0 100
+  alterparam iref_ua = $reference
+  reset
+  tran 1p 20n 0 1p
+  meas tran rail avg i(vdd) from=15n to=20n
+  meas tran lin avg l.xdut.xlinp.lind#branch + l.xdut.xlinn.lind#branch from=15n to=20n
+  meas tran lmid avg l.xdut.xlmidp.lind#branch + l.xdut.xlmidn.lind#branch from=15n to=20n
+  meas tran lout avg l.xdut.xloutp.lind#branch + l.xdut.xloutn.lind#branch from=15n to=20n
+  let total_ua = -rail * 1e6
+  let input_ua = lin * 1e6
+  let core_ua = lmid * 1e6
+  let output_ua = lout * 1e6
+  let bias_ua = total_ua - input_ua - core_ua - output_ua
+  echo "i_vdd_ua_ref$reference = $&total_ua"
+  echo "i_input_ua_ref$reference = $&input_ua"
+  echo "i_core_ua_ref$reference = $&core_ua"
+  echo "i_output_ua_ref$reference = $&output_ua"
+  echo "i_bias_ua_ref$reference = $&bias_ua"
+  if $reference = 0
+    let const.worst = total_ua
+  else
+    if total_ua > const.worst
+      let const.worst = total_ua
+    end
+  end
+end
+setplot const
+echo "i_vdd_ua = $&worst"
+.endc
+.end

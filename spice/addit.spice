@@ -1,0 +1,48 @@
+* lumped inductor, Q of 5 at its own design frequency fq
+.subckt addit_inductor a b l=1n fq=12.5e9
+lind a mid {l}
+rloss mid b {2*3.14159265*fq*l/5}
+.ends addit_inductor
+
+.subckt addit VDD VSS INP INN OUTP OUTN EN IREF
+
+* blocks
+xinput VDD VSS INP INN D1P D1N IBIN ENB addit_input
+xcore VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB IBC ENB addit_core
+xdetector VDD VSS D1P D1N IREF EN ENB VB1 VB2 IBIN IBC IBO addit_detector
+xoutput VDD VSS C3P C3N OUTP OUTN IBO ENB addit_output
+
+* f0 tank at d1
+xlinp VDD D1P addit_inductor l=0.58n fq=12.5e9
+xlinn VDD D1N addit_inductor l=0.58n fq=12.5e9
+
+* series traps across d1
+* the 3f0 trap turns inductive above 3f0 and would resonate with d1 near 5f0, so a 5f0 trap follows it
+xltrap D1P trap3 addit_inductor l=0.322n fq=37.5e9
+xctrap trap3 D1N cap_cmim w=6.06e-6 l=6.06e-6
+xltrap5 D1P trap5 addit_inductor l=0.435n fq=62.5e9
+xctrap5 trap5 D1N cap_cmim w=3.1e-6 l=3.1e-6
+
+* 2f0 tail inductor
+xltail TAIL TAILB addit_inductor l=0.6n fq=25e9
+
+* 3f0 tanks
+xlmidp VDD C3P addit_inductor l=0.24n fq=37.5e9
+xlmidn VDD C3N addit_inductor l=0.24n fq=37.5e9
+xloutp VDD OUTP addit_inductor l=0.11n fq=37.5e9
+xloutn VDD OUTN addit_inductor l=0.11n fq=37.5e9
+
+* wire loads between blocks
+xwd1p D1P VSS cparasitic c=10f
+xwd1n D1N VSS cparasitic c=10f
+xwc3p C3P VSS cparasitic c=6f
+xwc3n C3N VSS cparasitic c=6f
+xwoutp OUTP VSS cparasitic c=6f
+xwoutn OUTN VSS cparasitic c=6f
+xwvb1 VB1 VSS cparasitic c=5f
+xwvb2 VB2 VSS cparasitic c=5f
+xwibin IBIN VSS cparasitic c=5f
+xwibc IBC VSS cparasitic c=5f
+xwibo IBO VSS cparasitic c=5f
+xwenb ENB VSS cparasitic c=15f
+.ends addit

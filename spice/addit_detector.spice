@@ -1,0 +1,78 @@
+.subckt addit_detector VDD VSS D1P D1N IREF EN ENB VB1 VB2 IBIN IBC IBO
++ r1_ohm=1452 r2_ohm=1921 re_ohm=966 replica_ua=200 follower_ua=50
+
+* enable buffer
+* ENB drives the power-down gates of every block (about 100 fF)
+xmpb ENB EN VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
+xmnb ENB EN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmpe enable ENB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmne enable ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* master gate line
+* the reference keeps IREF live in sleep, so the line needs no switch of its own
+xmnref IREF IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=4 as=24p ad=24p ps=161u pd=161u
+xcref IREF VSS cparasitic c=50f
+
+* pmos gate line, pulled to VDD in sleep
+xmnp pdrain IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=4 as=24p ad=24p ps=161u pd=161u
+xswp pgate enable pdrain VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=21u pd=21u
+xmpref pgate pgate VDD VDD sg13_hv_pmos w=120u l=0.5u ng=4 as=36p ad=36p ps=241u pd=241u
+xpup pgate enable VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xcpgate pgate VSS cparasitic c=30f
+
+* bias outputs
+xmpin IBIN pgate VDD VDD sg13_hv_pmos w=120u l=0.5u ng=4 as=36p ad=36p ps=241u pd=241u
+xmpc IBC pgate VDD VDD sg13_hv_pmos w=240u l=0.5u ng=8 as=72p ad=72p ps=482u pd=482u
+xmpo IBO pgate VDD VDD sg13_hv_pmos w=120u l=0.5u ng=4 as=36p ad=36p ps=241u pd=241u
+
+* follower base bias
+* the drop across rbias holds the follower emitters near 0.3 V over temperature
+xmpb1 bias_top pgate VDD VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=9p ad=9p ps=60.6u pd=60.6u
+xrbias bias_top bias_mid VSS rppd w=1u l=52u b=0
+xqbias bias_mid bias_mid VSS VSS npn13G2 Nx=1
+xcbias bias_top VSS cap_cmim w=10u l=10u
+
+* follower base networks
+xrbp bias_top basep VSS rhigh w=0.5u l=7u b=0
+xrbn bias_top basen VSS rhigh w=0.5u l=7u b=0
+xrbr bias_top baser VSS rhigh w=0.5u l=1.8u b=0
+xcsp D1P basep cap_cmim w=5.2u l=5.2u
+xcsn D1N basen cap_cmim w=5.2u l=5.2u
+xctp basep VSS cap_cmim w=5.2u l=5.2u
+xctn basen VSS cap_cmim w=5.2u l=5.2u
+xctr baser VSS cap_cmim w=7.4u l=7.4u
+
+* detector followers, peak held on each side
+xqdp1 detcol basep holdp VSS npn13G2 Nx=2
+xqdp2 detcol basep holdp VSS npn13G2 Nx=2
+xqdn1 detcol basen holdn VSS npn13G2 Nx=2
+xqdn2 detcol basen holdn VSS npn13G2 Nx=2
+xchp holdp VSS cap_cmim w=14u l=14u
+xchn holdn VSS cap_cmim w=14u l=14u
+
+* replica follower
+xqr1 repcol baser repemit VSS npn13G2 Nx=1
+xqr2 repcol baser repemit VSS npn13G2 Nx=1
+
+* amplitude current, averaged over both sides
+xrep holdp repemit VSS rppd w=1u l={2*re_ohm/260*1u} b=0
+xren holdn repemit VSS rppd w=1u l={2*re_ohm/260*1u} b=0
+
+* collector loads and filter
+xr2 VDD detcol VSS rppd w=1u l={r2_ohm/260*1u} b=0
+xr1 VDD repcol VSS rppd w=1u l={r1_ohm/260*1u} b=0
+xc2 VDD detcol cap_cmim w=11u l=11u
+xc1 VDD repcol cap_cmim w=15u l=15u
+xrf2 detcol VB2 VSS rppd w=1u l=1.9u b=0
+xrf1 repcol VB1 VSS rppd w=1u l=1.9u b=0
+xcf2 VB2 VSS cap_cmim w=9.5u l=9.5u
+xcf1 VB1 VSS cap_cmim w=9.5u l=9.5u
+
+* follower sinks from the master line
+xmsp sinkp IREF VSS VSS sg13_hv_nmos w={follower_ua/25*20u} l=1u ng=2 as={follower_ua/25*6p} ad={follower_ua/25*6p} ps={follower_ua/25*41u} pd={follower_ua/25*41u}
+xmsn sinkn IREF VSS VSS sg13_hv_nmos w={follower_ua/25*20u} l=1u ng=2 as={follower_ua/25*6p} ad={follower_ua/25*6p} ps={follower_ua/25*41u} pd={follower_ua/25*41u}
+xmsr sinkr IREF VSS VSS sg13_hv_nmos w={replica_ua/25*20u} l=1u ng=2 as={replica_ua/25*6p} ad={replica_ua/25*6p} ps={replica_ua/25*41u} pd={replica_ua/25*41u}
+xswsp holdp enable sinkp VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6p ad=6p ps=41u pd=41u
+xswsn holdn enable sinkn VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6p ad=6p ps=41u pd=41u
+xswsr repemit enable sinkr VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=12p ad=12p ps=81u pd=81u
+.ends addit_detector

@@ -1,0 +1,54 @@
+.subckt addit_input VDD VSS INP INN D1P D1N IBIN ENB
+
+* termination and tap
+* each 50 ohm leg is split 22.5 + 27.5 ohm to vss, so the bases see 0.55 of the swing and the common mode is divided by the same ratio
+xrtermp1 INP TAPP VSS rppd w=10u l=0.596u b=0
+xrtermp2 TAPP VSS VSS rppd w=10u l=0.788u b=0
+xrtermn1 INN TAPN VSS rppd w=10u l=0.596u b=0
+xrtermn2 TAPN VSS VSS rppd w=10u l=0.788u b=0
+
+* coupling and base bias
+xccp TAPP BASEP cap_cmim w=14u l=14u
+xccn TAPN BASEN cap_cmim w=14u l=14u
+xrbiasp IBIN BASEP VSS rppd w=0.5u l=7.4u b=0
+xrbiasn IBIN BASEN VSS rppd w=0.5u l=7.4u b=0
+
+* pair
+* nx = 4 at 1 mA each (fT about 180 GHz at 27 C, sizing/npn13g2_gm_ic_ft.csv) keeps vbe 15 mV below nx = 2, which the sink headroom needs
+xq1 D1P BASEP TAIL VSS npn13G2 Nx=4
+xq2 D1N BASEN TAIL VSS npn13G2 Nx=4
+
+* tail sink
+* seven nx = 4 sinks at 0.4 mA run at the reference's current per emitter, so the 1:28 ratio holds over temperature
+* 2.8 mA rather than 2 mA, because the core and detector load d1 to about 180 ohm differential
+xqsink1 TAIL MIRROR SINKE1 VSS npn13G2 Nx=4
+xqsink2 TAIL MIRROR SINKE2 VSS npn13G2 Nx=4
+xqsink3 TAIL MIRROR SINKE3 VSS npn13G2 Nx=4
+xqsink4 TAIL MIRROR SINKE4 VSS npn13G2 Nx=4
+xqsink5 TAIL MIRROR SINKE5 VSS npn13G2 Nx=4
+xqsink6 TAIL MIRROR SINKE6 VSS npn13G2 Nx=4
+xqsink7 TAIL MIRROR SINKE7 VSS npn13G2 Nx=4
+xresink1 SINKE1 VSS VSS rppd w=4u l=0.5u b=0
+xresink2 SINKE2 VSS VSS rppd w=4u l=0.5u b=0
+xresink3 SINKE3 VSS VSS rppd w=4u l=0.5u b=0
+xresink4 SINKE4 VSS VSS rppd w=4u l=0.5u b=0
+xresink5 SINKE5 VSS VSS rppd w=4u l=0.5u b=0
+xresink6 SINKE6 VSS VSS rppd w=4u l=0.5u b=0
+xresink7 SINKE7 VSS VSS rppd w=4u l=0.5u b=0
+
+* reference
+* the drop across the shift resistor sets the sink vce (about 0.25 V at slow), and the pair vbc rises with it one for one
+xrshift IBIN MIRROR VSS rppd w=0.5u l=4.93u b=0
+xqref MIRROR MIRROR REFE VSS npn13G2 Nx=1
+xreref REFE VSS VSS rppd w=1u l=0.585u b=0
+xcmirror MIRROR VSS cap_cmim w=8u l=8u
+
+* power-down
+xmclamp MIRROR ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+xcwtail TAIL VSS cparasitic c=5f
+xcwd1p D1P VSS cparasitic c=5f
+xcwd1n D1N VSS cparasitic c=5f
+
+.ends addit_input

@@ -1,0 +1,200 @@
+import math
+import pathlib
+import tempfile
+import unittest
+
+import numpy as np
+
+from measure import quiet, tone, wake
+from measure.settle import node_settling, wake_time
+from measure.spectrum import analyse, power_dbm, strongest_line
+from measure.waveform import MeasurementError, read_wrdata, whole_periods
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+F0 = 12.5e9
+STEP = 0.25e-12
+PERIOD = round(1 / (F0 * STEP))
+
+
+def tones(levels, periods=16, phases=None):
+    """A record of whole periods of f0 with the given peak amplitude at each harmonic order."""
+    count = PERIOD * periods
+    phase = 2 * math.pi * np.arange(count) / PERIOD
+    phases = phases or {}
+    return sum(amplitude * np.cos(order * phase + phases.get(order, 0.3 * order))
+               for order, amplitude in levels.items())
+
+
+def db(level):
+    return 10 ** (level / 20)
+
+
+def write_columns(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+class Spectrum(unittest.TestCase):
+    def test_levels_and_power(self):
+        result = analyse(tones({3: 0.3, 1: 0.3 * db(-35), 2: 0.3 * db(-50), 4: 0.3 * db(-45),
+                                5: 0.3 * db(-40)}), 16)
+        self.assertAlmostEqual(result["hrr_db"], 35.0, delta=0.02)
+        self.assertEqual(result["worst"], 1)
+        self.assertAlmostEqual(result["lines"][3], 0.3, delta=1e-4)
+        self.assertAlmostEqual(result["p3f0_dbm"], 10 * math.log10(0.09 / 200 / 1e-3), delta=0.02)
+        self.assertAlmostEqual(result["p3f0_dbm"], -3.468, delta=0.02)
+        self.assertEqual(result["harmonic"], 3)
+
+    def test_half_amplitude_is_six_db_less(self):
+        full = analyse(tones({3: 0.2}), 16)["p3f0_dbm"]
+        half = analyse(tones({3: 0.1}), 16)["p3f0_dbm"]
+        self.assertAlmostEqual(full - half, 6.02, delta=0.01)
+
+    def test_worst_spur_in_either_order(self):
+        first = analyse(tones({3: 0.2, 1: 0.2 * db(-32), 5: 0.2 * db(-36)}), 16)
+        second = analyse(tones({3: 0.2, 1: 0.2 * db(-36), 5: 0.2 * db(-32)}), 16)
+        self.assertEqual((first["worst"], second["worst"]), (1, 5))
+        self.assertAlmostEqual(first["hrr_db"], 32.0, delta=0.02)
+        self.assertAlmostEqual(second["hrr_db"], 32.0, delta=0.02)
+        even = analyse(tones({3: 0.2, 2: 0.2 * db(-31), 4: 0.2 * db(-33)}), 16)
+        other = analyse(tones({3: 0.2, 2: 0.2 * db(-33), 4: 0.2 * db(-31)}), 16)
+        self.assertEqual((even["worst"], other["worst"]), (2, 4))
+        self.assertAlmostEqual(other["hrr_db"], 31.0, delta=0.02)
+
+    def test_strongest_line_is_not_always_the_third(self):
+        result = analyse(tones({3: 0.1, 1: 0.15, 5: 0.05}), 16)
+        self.assertEqual(result["harmonic"], 1)
+        self.assertLess(result["hrr_db"], 0)
+
+    def test_record_must_split_into_periods(self):
+        with self.assertRaisesRegex(MeasurementError, "periods"):
+            analyse(tones({3: 0.1})[:-7], 16)
+        with self.assertRaisesRegex(MeasurementError, "empty"):
+            analyse(np.array([]), 16)
+
+    def test_power_of_a_known_sine(self):
+        self.assertAlmostEqual(power_dbm(math.sqrt(0.2), 100), 0.0, places=9)
+
+    def test_strongest_line_between_bins(self):
+        time = np.arange(20000) * STEP
+        values = 1e-3 * np.sin(2 * math.pi * 37.13e9 * time) + 0.02 + 3e6 * time
+        frequency, power = strongest_line(time, values, 50.0, 2e9)
+        self.assertAlmostEqual(frequency / 1e9, 37.13, delta=0.25)
+        self.assertAlmostEqual(power, -50.0, delta=0.1)
+
+
+class Files(unittest.TestCase):
+    def test_bad_files_fail_plainly(self):
+        expected = {
+            "wrdata_empty.txt": "empty",
+            "wrdata_truncated.txt": "fields",
+            "wrdata_garbled.txt": "not a number",
+            "wrdata_no_outn.txt": "no column outn",
+            "wrdata_no_time.txt": "not time",
+        }
+        for name, message in expected.items():
+            with self.subTest(name=name), self.assertRaisesRegex(MeasurementError, message):
+                read_wrdata(CASES / name, ["outp", "outn", "f0"])
+        with self.assertRaisesRegex(MeasurementError, "cannot read"):
+            read_wrdata(CASES / "absent.txt", ["outp"])
+
+    def test_uneven_sampling_fails(self):
+        time, (outp,) = read_wrdata(CASES / "wrdata_uneven.txt", ["outp"])
+        with self.assertRaisesRegex(MeasurementError, "not evenly sampled"):
+            whole_periods(time, F0, 1)
+
+    def test_short_record_fails(self):
+        time = np.arange(PERIOD * 10) * STEP
+        with self.assertRaisesRegex(MeasurementError, "16 are needed"):
+            whole_periods(time, F0, 16)
+
+    def test_tone_post_script(self):
+        count = PERIOD * 40
+        time = np.arange(count) * STEP
+        phase = 2 * math.pi * F0 * time
+        outp = 0.15 * np.cos(3 * phase) + 0.002 * np.cos(phase)
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "tone.txt"
+            write_columns(path, ["time", "outp", "outn", "f0"],
+                          [time, outp, -outp, np.full(count, F0)])
+            figures = tone.measure(path)
+        self.assertAlmostEqual(figures["hrr_db"], 20 * math.log10(0.15 / 0.002), delta=0.02)
+        self.assertAlmostEqual(figures["p3f0_dbm"], power_dbm(0.3, 100), delta=0.02)
+        self.assertEqual(figures["harmonic"], 3)
+
+    def test_quiet_post_script_takes_the_strongest(self):
+        time = np.arange(20000) * STEP
+        outp = 1e-4 * np.sin(2 * math.pi * 30e9 * time)
+        outn = 1e-3 * np.sin(2 * math.pi * 30e9 * time)
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "quiet.txt"
+            write_columns(path, ["time", "outp", "outn"], [time, outp, outn])
+            figures = quiet.measure(path)
+        self.assertAlmostEqual(figures["p_outn_dbm"], -50.0, delta=0.1)
+        self.assertAlmostEqual(figures["p_diff_dbm"], power_dbm(0.9e-3, 100), delta=0.1)
+        self.assertEqual(figures["p_out_dbm"], figures["p_outn_dbm"])
+        self.assertGreater(figures["p_out_dbm"], figures["p_diff_dbm"])
+
+
+class Settling(unittest.TestCase):
+    def wake_record(self, turn_on, clean_from=None, count=PERIOD * 300):
+        time = np.arange(count) * STEP
+        phase = 2 * math.pi * F0 * time
+        output = np.where(time >= turn_on, 0.2 * np.cos(3 * phase), 0.0)
+        if clean_from is not None:
+            output = output + np.where(time < clean_from, 0.2 * db(-25), 0.2 * db(-45)) * np.cos(phase)
+        enable = np.where(time < 1e-9, 1.5, np.where(time < 2e-9, 0.0, 1.5))
+        return time, output, enable
+
+    def test_output_turning_on(self):
+        time, output, _ = self.wake_record(7e-9)
+        settling, _ = wake_time(time, output, 2e-9, F0)
+        # the last window short by more than 1 dB ends 7.13 periods after the turn-on
+        self.assertGreaterEqual(settling, 5e-9 + 6.5 / F0)
+        self.assertLessEqual(settling, 5e-9 + 8.01 / F0)
+
+    def test_leakage_holds_the_output_unsettled(self):
+        time, output, _ = self.wake_record(3e-9, clean_from=12e-9)
+        settling, last = wake_time(time, output, 2e-9, F0)
+        self.assertGreater(last["hrr_db"], 40)
+        self.assertGreaterEqual(settling, 10e-9)
+        self.assertLessEqual(settling, 10e-9 + 8.01 / F0)
+
+    def test_rising_edge_of_enable(self):
+        time, output, enable = self.wake_record(7e-9)
+        count = len(time)
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "wake.txt"
+            flat = np.full(count, 1.0)
+            write_columns(path, ["time", "outp", "outn", "en", "vb1", "vb2", "ibin", "ibc", "ibo"],
+                          [time, output / 2, -output / 2, enable, flat, flat, flat, flat, flat])
+            figures = wake.measure(path, F0)
+        # counted from the rise at 2 ns, not from the fall at 1 ns
+        self.assertLessEqual(figures["t_wake_ns"], 5 + 8.01 / F0 * 1e9)
+        self.assertGreaterEqual(figures["t_wake_ns"], 5 + 6.5 / F0 * 1e9)
+
+    def test_too_short_after_enable(self):
+        time, output, _ = self.wake_record(3e-9, count=PERIOD * 9)
+        with self.assertRaisesRegex(MeasurementError, "fewer than two windows"):
+            wake_time(time, output, 0.2e-9, F0)
+
+    def test_node_settling_of_an_exponential(self):
+        time = np.arange(0, 20e-9, 1e-12)
+        values = 0.3 + 0.9 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 1e-9))
+        self.assertAlmostEqual(node_settling(time, values, 2e-9) * 1e9, math.log(50), delta=0.01)
+
+    def test_falling_node(self):
+        time = np.arange(0, 20e-9, 1e-12)
+        values = 1.5 - 0.4 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 0.5e-9))
+        self.assertAlmostEqual(node_settling(time, values, 2e-9) * 1e9, 0.5 * math.log(50), delta=0.01)
+
+    def test_unsettled_node_fails(self):
+        time = np.arange(0, 20e-9, 1e-12)
+        with self.assertRaisesRegex(MeasurementError, "not settled"):
+            node_settling(time, time * 1e8, 2e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()
