@@ -19,31 +19,33 @@ save i(vdd) l.xdut.xlinp.lind#branch l.xdut.xlinn.lind#branch l.xdut.xlmidp.lind
 + l.xdut.xlmidn.lind#branch l.xdut.xloutp.lind#branch l.xdut.xloutn.lind#branch
 
 * asleep with the reference off, then live, 20 ns each, rail current over the last 5 ns
+setplot const
+let worst = 0
 foreach reference 0 100
   alterparam iref_ua = $reference
   reset
   tran 1p 20n 0 1p
+  let input = l.xdut.xlinp.lind#branch + l.xdut.xlinn.lind#branch
+  let core = l.xdut.xlmidp.lind#branch + l.xdut.xlmidn.lind#branch
+  let output = l.xdut.xloutp.lind#branch + l.xdut.xloutn.lind#branch
   meas tran rail avg i(vdd) from=15n to=20n
-  meas tran lin avg l.xdut.xlinp.lind#branch + l.xdut.xlinn.lind#branch from=15n to=20n
-  meas tran lmid avg l.xdut.xlmidp.lind#branch + l.xdut.xlmidn.lind#branch from=15n to=20n
-  meas tran lout avg l.xdut.xloutp.lind#branch + l.xdut.xloutn.lind#branch from=15n to=20n
+  meas tran input_avg avg input from=15n to=20n
+  meas tran core_avg avg core from=15n to=20n
+  meas tran output_avg avg output from=15n to=20n
   let total_ua = -rail * 1e6
-  let input_ua = lin * 1e6
-  let core_ua = lmid * 1e6
-  let output_ua = lout * 1e6
+  let input_ua = input_avg * 1e6
+  let core_ua = core_avg * 1e6
+  let output_ua = output_avg * 1e6
   let bias_ua = total_ua - input_ua - core_ua - output_ua
   echo "i_vdd_ua_ref$reference = $&total_ua"
   echo "i_input_ua_ref$reference = $&input_ua"
   echo "i_core_ua_ref$reference = $&core_ua"
   echo "i_output_ua_ref$reference = $&output_ua"
   echo "i_bias_ua_ref$reference = $&bias_ua"
-  if $reference = 0
+  if total_ua > const.worst
     let const.worst = total_ua
-  else
-    if total_ua > const.worst
-      let const.worst = total_ua
-    end
   end
+  destroy all
 end
 setplot const
 echo "i_vdd_ua = $&worst"

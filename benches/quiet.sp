@@ -14,7 +14,14 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 0.5p 20n 15n 0.25p
+tran 0.5p 20n 3.5n 0.25p
+
+* the kick must reach the output, or the quiet window proves nothing
+let kick = abs(v(outp) - v(outn))
+meas tran kick_peak max kick from=4n to=6n
+let kick_mv = kick_peak * 1e3
+echo "kick_mv = $&kick_mv"
+
 linearize
 let outp = v(outp)
 let outn = v(outn)

@@ -5,8 +5,9 @@
 * ENB drives the power-down gates of every block (about 100 fF)
 xmpb ENB EN VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 xmnb ENB EN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmpe enable ENB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmne enable ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* the internal enable drives about 100 um of switch gates, so its inverter is as strong as the first
+xmpe enable ENB VDD VDD sg13_hv_pmos w=16u l=0.45u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmne enable ENB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 
 * master gate line
 * the reference keeps IREF live in sleep, so the line needs no switch of its own
@@ -16,21 +17,23 @@ xcref IREF VSS cparasitic c=50f
 * pmos gate line, pulled to VDD in sleep
 xmnp pdrain IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=4 as=24p ad=24p ps=161u pd=161u
 xswp pgate enable pdrain VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=21u pd=21u
-xmpref pgate pgate VDD VDD sg13_hv_pmos w=120u l=0.5u ng=4 as=36p ad=36p ps=241u pd=241u
+* 30 um per 100 uA keeps 0.2 V of headroom at slow and lets 100 uA pull the line down in 3 ns at wake-up
+xmpref pgate pgate VDD VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=9p ad=9p ps=60.6u pd=60.6u
 xpup pgate enable VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xcpgate pgate VSS cparasitic c=30f
 
 * bias outputs
-xmpin IBIN pgate VDD VDD sg13_hv_pmos w=120u l=0.5u ng=4 as=36p ad=36p ps=241u pd=241u
-xmpc IBC pgate VDD VDD sg13_hv_pmos w=240u l=0.5u ng=8 as=72p ad=72p ps=482u pd=482u
-xmpo IBO pgate VDD VDD sg13_hv_pmos w=120u l=0.5u ng=4 as=36p ad=36p ps=241u pd=241u
+xmpin IBIN pgate VDD VDD sg13_hv_pmos w=60u l=0.5u ng=2 as=18p ad=18p ps=121u pd=121u
+xmpc IBC pgate VDD VDD sg13_hv_pmos w=60u l=0.5u ng=2 as=18p ad=18p ps=121u pd=121u
+xmpo IBO pgate VDD VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=9p ad=9p ps=60.6u pd=60.6u
 
 * follower base bias
 * the drop across rbias holds the follower emitters near 0.3 V over temperature
 xmpb1 bias_top pgate VDD VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=9p ad=9p ps=60.6u pd=60.6u
-xrbias bias_top bias_mid VSS rppd w=1u l=52u b=0
-xqbias bias_mid bias_mid VSS VSS npn13G2 Nx=1
-xcbias bias_top VSS cap_cmim w=10u l=10u
+* 100 uA into an Nx=4 diode keeps the density of the first 25 uA cut and charges the follower bases within 3 ns
+xrbias bias_top bias_mid VSS rppd w=1u l=13u b=0
+xqbias bias_mid bias_mid VSS VSS npn13G2 Nx=4
+xcbias bias_top VSS cap_cmim w=7u l=7u
 
 * follower base networks
 xrbp bias_top basep VSS rhigh w=0.5u l=7u b=0

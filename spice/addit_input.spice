@@ -19,7 +19,7 @@ xq1 D1P BASEP TAIL VSS npn13G2 Nx=4
 xq2 D1N BASEN TAIL VSS npn13G2 Nx=4
 
 * tail sink
-* seven nx = 4 sinks at 0.4 mA run at the reference's current per emitter, so the 1:28 ratio holds over temperature
+* seven nx = 4 sinks at 0.4 mA run at the reference's current per emitter, so the 1:14 ratio holds over temperature
 * 2.8 mA rather than 2 mA, because the core and detector load d1 to about 180 ohm differential
 xqsink1 TAIL MIRROR SINKE1 VSS npn13G2 Nx=4
 xqsink2 TAIL MIRROR SINKE2 VSS npn13G2 Nx=4
@@ -38,9 +38,10 @@ xresink7 SINKE7 VSS VSS rppd w=4u l=0.5u b=0
 
 * reference
 * the drop across the shift resistor sets the sink vce (about 0.25 V at slow), and the pair vbc rises with it one for one
-xrshift IBIN MIRROR VSS rppd w=0.5u l=4.93u b=0
-xqref MIRROR MIRROR REFE VSS npn13G2 Nx=1
-xreref REFE VSS VSS rppd w=1u l=0.585u b=0
+* 200 uA in an Nx=2 reference charges the bias network twice as fast at wake-up as 100 uA in Nx=1, at the same density
+xrshift IBIN MIRROR VSS rppd w=1u l=4.93u b=0
+xqref MIRROR MIRROR REFE VSS npn13G2 Nx=2
+xreref REFE VSS VSS rppd w=2u l=0.58u b=0
 xcmirror MIRROR VSS cap_cmim w=8u l=8u
 
 * power-down

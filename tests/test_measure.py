@@ -125,7 +125,7 @@ class Files(unittest.TestCase):
         self.assertEqual(figures["harmonic"], 3)
 
     def test_quiet_post_script_takes_the_strongest(self):
-        time = np.arange(20000) * STEP
+        time = 15e-9 + np.arange(20001) * STEP
         outp = 1e-4 * np.sin(2 * math.pi * 30e9 * time)
         outn = 1e-3 * np.sin(2 * math.pi * 30e9 * time)
         with tempfile.TemporaryDirectory() as folder:
@@ -136,6 +136,14 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(figures["p_diff_dbm"], power_dbm(0.9e-3, 100), delta=0.1)
         self.assertEqual(figures["p_out_dbm"], figures["p_outn_dbm"])
         self.assertGreater(figures["p_out_dbm"], figures["p_diff_dbm"])
+
+    def test_quiet_window_must_be_covered(self):
+        time = 16e-9 + np.arange(10000) * STEP
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "quiet.txt"
+            write_columns(path, ["time", "outp", "outn"], [time, 0 * time, 0 * time])
+            with self.assertRaisesRegex(MeasurementError, "not the window"):
+                quiet.measure(path)
 
 
 class Settling(unittest.TestCase):

@@ -1,0 +1,114 @@
+Design failures
+===============
+
+Each entry names a failure met while the first cut was designed, its cause and its fix.
+
+Core
+----
+
+Weak third harmonic from single-emitter devices
+   With two Nx=1 units per core device, the 3f0 current was only 0.21 of the tail current. Each
+   unit reaches its high-injection knee (ikf of 2.25 mA) at the peak of the swing, and its emitter
+   and base resistances degenerate the steering. Two Nx=2 units per device raised the 3f0 current
+   by 60% at the same tail.
+
+An f0 residue that no Vos could null
+   Sweeping Vos left 0.24 mA of f0 in quadrature with the drive at every setting, so f0 stayed
+   only 15 dB under 3f0. The base-collector capacitance of the quad feeds (1 - 0.2) of the drive
+   to the outputs. A 6 fF capacitor from each full-drive base to the opposite output cancels it,
+   and the null deepened to 34 dB in the core block bench.
+
+Divider ratio high
+   The first divider (70 fF over 220 fF) gave 0.235, because the base of Q3 adds its own
+   capacitance to the lower leg. It was resized to 60 fF over 240 fF, which measures 0.195.
+
+Common mode at D1 moved Vos at 2f0
+   The input pair puts 20 to 40 mV of 2f0 common mode on D1. With the lower divider legs to VSS,
+   Q1 and Q2 saw the full common mode and Q3 and Q4 a fifth of it, so Vos swung by almost 20 mV
+   at 2f0. The lower leg now spans b3 to b4, so common mode reaches all four bases alike.
+
+Core bias resistors loaded the f0 tank
+   The 1 kohm bias resistors of Q1 and Q2 sit across D1 at f0 through the 400 fF coupling
+   capacitors. With the detector they held A at 0.36 V at 0 dBm. They were raised to 2.5 kohm.
+
+Input block
+-----------
+
+Minimum of two values in ngspice
+   ``vecmin(a, b)`` in a control section builds a complex number from its two arguments and does
+   not return the smaller value, so the first headroom figures were wrong. The bench writes the
+   minimum and maximum as (a + b -/+ abs(a - b)) / 2.
+
+``pi`` in netlist expressions
+   ``pi`` is not defined in ``.param`` or brace expressions without a compatibility mode, and the
+   deck failed to start. Netlist expressions use the numeric value.
+
+Tail current drifted with temperature
+   Two Nx=4 sinks ran at 2.5 times the reference's current per emitter, and the resulting VBE
+   difference moved the ratio by 5% over temperature. Sinks at the reference's own density fixed
+   it (1.94 to 1.97 mA over the corners with five sinks).
+
+Common mode passed by a floating termination
+   A 25/50/25 ohm string between INP and INN passed the full input common mode to the tap.
+   Splitting each 50 ohm leg to VSS divides common mode by the tap ratio, 6 dB better.
+
+Drive too small in the macro
+   The block met A = 0.53 V into its 80 fF stand-in load, but in the macro the core and detector
+   load D1 to about 180 ohm differential and A fell to 0.36 V. The tail was raised from five to
+   seven sinks (2.8 mA) and LIN retuned to 0.58 nH, which gives 0.55 V.
+
+Detector and bias
+-----------------
+
+Reference current lost in the master line
+   An hv NMOS of 4/2 um per 25 uA needed a gate voltage of 1.1 V, so the reference's own 100 kohm
+   took 11 uA. At 20/1 um per 25 uA the line sits at 0.76 V.
+
+Tap ratio lower than drawn
+   The follower base sees its hold capacitor through the follower's small current gain at
+   12.5 GHz, so the base swing was 0.41 of D1 instead of 0.5. RE was lowered to restore the slope.
+
+Stale cell copy
+   A fitting deck included an old copy of the cell beside the edited file, and ngspice simulated
+   the old one, so the fit was off by 90 mV. Decks now include each cell once.
+
+Ripple read with settling
+   Peak-to-peak over a 1 ns window still held settling drift and read 2.6 mV. Ripple is taken over
+   the last period of a 6 ns run, 0.16 mV.
+
+Output block
+------------
+
+Common-mode tank near 6f0
+   With the tuning capacitor across OUTP and OUTN, LOUT and about 40 fF to ground formed a
+   high-Q common-mode tank near 6f0, driven by the tail's ripple, and VCE reached 1.70 V at fast.
+   The tuning capacitors now go from each output to VSS, and VCE peaks at 1.31 V there.
+
+Tanks tuned high
+   Both 3f0 tanks were first tuned from small-signal AC at the quiet operating point, where the
+   pair's input and Miller capacitance is far larger than under drive, and came out about 7% high.
+   They were retuned from band sweeps under drive at slow and fast.
+
+Mirror headroom at slow
+   IBO sat at 1.29 V at slow, leaving the PMOS mirror 0.135 V. The tail voltage was lowered from
+   0.32 to 0.25 V, which puts IBO at 1.22 V.
+
+Resistor tail short under drive
+   The drive adds about 15% to a resistor tail's quiet current, so the first tail gave 7.9 mA
+   driven. It is sized for 8.4 mA quiet, about 10 mA driven.
+
+Output pair starved of drive in the macro
+   The block was designed for 1.4 mA of 3f0 current a side from the core, but the core delivers
+   about a quarter of that at A = 0.36 V, and the output fell to -20 dBm. A was raised to 0.55 V,
+   the core tail to 6.3 mA and the coupling capacitors to 150 fF, which gives -6.6 dBm at tt.
+
+Benches
+-------
+
+Post script could not take f0 from the deck
+   A vector named like a scalar defined before the transient kept the scalar's length, and
+   ``wrdata`` refused to write columns of unequal length. The scalar was renamed.
+
+Expressions in ``.meas``
+   ngspice's ``meas ... avg`` takes a vector, not a sum of vectors, so the per-branch currents of
+   pd were first unmeasured. They are formed with ``let`` before the measure.
