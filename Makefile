@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim wake sizing test check layout model-sweep datasheet clean
+.PHONY: sim wake sizing test check results blocks layout model-sweep datasheet clean
 
 # a missed row makes signoff sim exit non-zero; the summary still fails if a figure is missing
 sim:
@@ -39,3 +39,12 @@ layout model-sweep datasheet:
 
 clean:
 	rm -rf build
+
+results:
+	$(PYTHON) scripts/results_table.py
+
+# block benches at every corner; signoff run skips them, because no row names their figures
+blocks:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/addit.toml input_block core_block detector_block output_block \
+		--corner tt,slow,fast --out build/sim/blocks | tee build/blocks.log

@@ -54,8 +54,15 @@ Common mode passed by a floating termination
 
 Drive too small in the macro
    The block met A = 0.53 V into its 80 fF stand-in load, but in the macro the core and detector
-   load D1 to about 180 ohm differential and A fell to 0.36 V. The tail was raised from five to
-   seven sinks (2.8 mA) and LIN retuned to 0.58 nH, which gives 0.55 V.
+   load D1 to about 180 ohm differential and A fell to 0.36 V, and at slow the output stayed at
+   -12 dBm. The tail was raised from five to eleven sinks (4.4 mA) and LIN retuned to 0.52 nH,
+   which gives A of 0.72 V at slow and 0.77 V at tt.
+
+A too large at +5 dBm
+   With twelve sinks A reached 0.83 V at tt and 0.94 V at +5 dBm, where the core's fifth harmonic
+   rose to 22 dB below the third at the output whatever Vos was. Eleven sinks were kept. The input
+   pair still does not limit hard enough, so A spans about 1.6 dB from 0 to +5 dBm and HRR at
+   +5 dBm stays near 24 dB.
 
 Detector and bias
 -----------------
@@ -99,8 +106,9 @@ Resistor tail short under drive
 
 Output pair starved of drive in the macro
    The block was designed for 1.4 mA of 3f0 current a side from the core, but the core delivers
-   about a quarter of that at A = 0.36 V, and the output fell to -20 dBm. A was raised to 0.55 V,
-   the core tail to 6.3 mA and the coupling capacitors to 150 fF, which gives -6.6 dBm at tt.
+   about a quarter of that at A = 0.36 V, and the output fell to -20 dBm. The core tail was raised
+   to 6.3 mA and A to about 0.75 V (see the input block), which gives -3.3 dBm at tt and -5.9 dBm
+   at slow.
 
 Benches
 -------

@@ -54,9 +54,10 @@ def wake_time(time, output, start, f0):
 
 
 def node_settling(time, values, start, fraction=0.02):
-    """Time after `start` at which a node last leaves `fraction` of its step around its final value.
+    """When a node last leaves `fraction` of its step around its final value, after `start`.
 
-    A node still outside that band in the last tenth of the record has not settled.
+    Returns that time and whether the node has settled: one still outside the band in the last
+    tenth of the record has not, and its time is then only a lower bound.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -66,11 +67,10 @@ def node_settling(time, values, start, fraction=0.02):
     final = values[-1]
     step = final - values[first]
     if step == 0:
-        return 0.0
+        return 0.0, True
     outside = np.flatnonzero(np.abs(values[first:] - final) > fraction * abs(step))
     if len(outside) == 0:
-        return 0.0
+        return 0.0, True
     last = first + outside[-1]
-    if last >= first + 0.9 * (len(time) - first):
-        raise MeasurementError("the node has not settled by the end of the record")
-    return float(time[last + 1] - start)
+    settled = last < first + 0.9 * (len(time) - first)
+    return float(time[min(last + 1, len(time) - 1)] - start), settled

@@ -19,7 +19,9 @@ def measure(path=None, f0=12.5e9):
     settling, last = wake_time(time, outp - outn, start, f0)
     figures = {"t_wake_ns": settling * 1e9, "hrr_settled_db": last["hrr_db"]}
     for name, values in zip(BIAS_NODES, columns[3:]):
-        figures[f"t_{name}_ns"] = node_settling(time, values, start) * 1e9
+        settling, settled = node_settling(time, values, start)
+        figures[f"t_{name}_ns"] = settling * 1e9
+        figures[f"{name}_settled"] = int(settled)
     return figures
 
 

@@ -21,8 +21,19 @@ VCE = 1.0
 F_PROBE = 20e9
 VBE_GRID = np.round(np.arange(0.70, 1.061, 0.01), 3)
 
-# every HBT of the macro: role, instances, Nx each, collector current per instance (A)
+# every HBT of the macro: role, instances, Nx each, mean collector current per instance (A)
 MACRO_HBTS = [
+    ("input pair, each side", 1, 4, 1.4e-3),
+    ("input tail sink", 7, 4, 0.4e-3),
+    ("input sink reference", 1, 2, 0.2e-3),
+    ("core q1 to q4, each device", 2, 2, 0.79e-3),
+    ("core tail sink", 9, 4, 0.7e-3),
+    ("core sink reference", 1, 1, 0.18e-3),
+    ("detector follower, each side", 2, 2, 25e-6),
+    ("detector replica", 2, 1, 100e-6),
+    ("detector follower bias diode", 1, 4, 100e-6),
+    ("output pair, each side", 2, 2, 2.5e-3),
+    ("output replica", 1, 1, 0.1e-3),
 ]
 
 

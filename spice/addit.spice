@@ -13,8 +13,8 @@ xdetector VDD VSS D1P D1N IREF EN ENB VB1 VB2 IBIN IBC IBO addit_detector
 xoutput VDD VSS C3P C3N OUTP OUTN IBO ENB addit_output
 
 * f0 tank at d1
-xlinp VDD D1P addit_inductor l=0.58n fq=12.5e9
-xlinn VDD D1N addit_inductor l=0.58n fq=12.5e9
+xlinp VDD D1P addit_inductor l=0.52n fq=12.5e9
+xlinn VDD D1N addit_inductor l=0.52n fq=12.5e9
 
 * series traps across d1
 * the 3f0 trap turns inductive above 3f0 and would resonate with d1 near 5f0, so a 5f0 trap follows it

@@ -1,5 +1,5 @@
 .subckt addit_detector VDD VSS D1P D1N IREF EN ENB VB1 VB2 IBIN IBC IBO
-+ r1_ohm=1452 r2_ohm=1921 re_ohm=966 replica_ua=200 follower_ua=50
++ r1_ohm=1452 r2_ohm=1801 re_ohm=966 replica_ua=200 follower_ua=50
 
 * enable buffer
 * ENB drives the power-down gates of every block (about 100 fF)

@@ -19,8 +19,9 @@ xq1 D1P BASEP TAIL VSS npn13G2 Nx=4
 xq2 D1N BASEN TAIL VSS npn13G2 Nx=4
 
 * tail sink
-* seven nx = 4 sinks at 0.4 mA run at the reference's current per emitter, so the 1:14 ratio holds over temperature
-* 2.8 mA rather than 2 mA, because the core and detector load d1 to about 180 ohm differential
+* eleven nx = 4 sinks at 0.4 mA run at the reference's current per emitter, so the 1:22 ratio holds over temperature
+* 4.4 mA rather than 2 mA, because the core and detector load d1 to about 180 ohm differential and the
+* core's third harmonic falls steeply below A = 0.6 V
 xqsink1 TAIL MIRROR SINKE1 VSS npn13G2 Nx=4
 xqsink2 TAIL MIRROR SINKE2 VSS npn13G2 Nx=4
 xqsink3 TAIL MIRROR SINKE3 VSS npn13G2 Nx=4
@@ -28,6 +29,10 @@ xqsink4 TAIL MIRROR SINKE4 VSS npn13G2 Nx=4
 xqsink5 TAIL MIRROR SINKE5 VSS npn13G2 Nx=4
 xqsink6 TAIL MIRROR SINKE6 VSS npn13G2 Nx=4
 xqsink7 TAIL MIRROR SINKE7 VSS npn13G2 Nx=4
+xqsink8 TAIL MIRROR SINKE8 VSS npn13G2 Nx=4
+xqsink9 TAIL MIRROR SINKE9 VSS npn13G2 Nx=4
+xqsink10 TAIL MIRROR SINKE10 VSS npn13G2 Nx=4
+xqsink11 TAIL MIRROR SINKE11 VSS npn13G2 Nx=4
 xresink1 SINKE1 VSS VSS rppd w=4u l=0.5u b=0
 xresink2 SINKE2 VSS VSS rppd w=4u l=0.5u b=0
 xresink3 SINKE3 VSS VSS rppd w=4u l=0.5u b=0
@@ -35,6 +40,10 @@ xresink4 SINKE4 VSS VSS rppd w=4u l=0.5u b=0
 xresink5 SINKE5 VSS VSS rppd w=4u l=0.5u b=0
 xresink6 SINKE6 VSS VSS rppd w=4u l=0.5u b=0
 xresink7 SINKE7 VSS VSS rppd w=4u l=0.5u b=0
+xresink8 SINKE8 VSS VSS rppd w=4u l=0.5u b=0
+xresink9 SINKE9 VSS VSS rppd w=4u l=0.5u b=0
+xresink10 SINKE10 VSS VSS rppd w=4u l=0.5u b=0
+xresink11 SINKE11 VSS VSS rppd w=4u l=0.5u b=0
 
 * reference
 * the drop across the shift resistor sets the sink vce (about 0.25 V at slow), and the pair vbc rises with it one for one

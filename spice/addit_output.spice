@@ -1,9 +1,9 @@
 .subckt addit_output VDD VSS C3P C3N OUTP OUTN IBO ENB
 
 * coupling from the interstage tank
-* 150 fF passes most of the c3 swing to the bases; the bias line then takes longer to charge at wake-up
-xccp C3P BP cap_cmim w=10u l=10u
-xccn C3N BN cap_cmim w=10u l=10u
+* 75 fF passes most of the c3 swing to the bases and keeps the bias line quick to charge at wake-up
+xccp C3P BP cap_cmim w=7.1u l=7.1u
+xccn C3N BN cap_cmim w=7.1u l=7.1u
 * trims the driven c3 tank onto 37.5 GHz with lmid of 240 pH
 xcmid C3P C3N cap_cmim w=2.6u l=2.6u
 

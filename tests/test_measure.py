@@ -191,17 +191,22 @@ class Settling(unittest.TestCase):
     def test_node_settling_of_an_exponential(self):
         time = np.arange(0, 20e-9, 1e-12)
         values = 0.3 + 0.9 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 1e-9))
-        self.assertAlmostEqual(node_settling(time, values, 2e-9) * 1e9, math.log(50), delta=0.01)
+        settling, settled = node_settling(time, values, 2e-9)
+        self.assertTrue(settled)
+        self.assertAlmostEqual(settling * 1e9, math.log(50), delta=0.01)
 
     def test_falling_node(self):
         time = np.arange(0, 20e-9, 1e-12)
         values = 1.5 - 0.4 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 0.5e-9))
-        self.assertAlmostEqual(node_settling(time, values, 2e-9) * 1e9, 0.5 * math.log(50), delta=0.01)
+        settling, settled = node_settling(time, values, 2e-9)
+        self.assertTrue(settled)
+        self.assertAlmostEqual(settling * 1e9, 0.5 * math.log(50), delta=0.01)
 
-    def test_unsettled_node_fails(self):
+    def test_unsettled_node_is_flagged(self):
         time = np.arange(0, 20e-9, 1e-12)
-        with self.assertRaisesRegex(MeasurementError, "not settled"):
-            node_settling(time, time * 1e8, 2e-9)
+        settling, settled = node_settling(time, time * 1e8, 2e-9)
+        self.assertFalse(settled)
+        self.assertAlmostEqual(settling * 1e9, 0.98 * 18, delta=0.01)
 
 
 if __name__ == "__main__":
