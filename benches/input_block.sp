@@ -2,13 +2,13 @@ ADDIT input block testbench
 .include benches/fixture.inc
 
 .param pin=0 fin=12.5 sleep=0
-.param lin=0.62n
+.param lin=0.52n
 .param ltrap=0.3217n ltrap5=0.435n
 
 vdd vdd 0 {vdd}
 vtank vdd tank 0
 venb enb 0 {sleep*vdd}
-iibin vdd ibin {(1 - sleep)*100u}
+iibin vdd ibin {(1 - sleep)*200u}
 
 xbalun inp inn addit_balun pin_dbm={pin} fin_ghz={fin}
 xdut vdd 0 inp inn d1p d1n ibin enb addit_input

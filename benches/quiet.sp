@@ -15,16 +15,16 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
 tran 0.5p 20n 3.5n 0.25p
-
-* the kick must reach the output, or the quiet window proves nothing
-let kick = abs(v(outp) - v(outn))
-meas tran kick_peak max kick from=4n to=6n
-let kick_mv = kick_peak * 1e3
-echo "kick_mv = $&kick_mv"
-
 linearize
 let outp = v(outp)
 let outn = v(outn)
+
+* the kick must reach the output, or the quiet window proves nothing
+let kick = abs(outp - outn)
+meas tran kick_peak max kick from=4n to=6n
+let kick_uv = kick_peak * 1e6
+echo "kick_uv = $&kick_uv"
+
 wrdata quiet.txt outp outn
 .endc
 .end

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and worked only from
 the requirements and the plan. They worked concrete cases by hand and ran no simulation. The plan
 was then fixed. Every finding is listed below with the test or run that now covers it. Findings 10
-and 11 came from a second reading of the plan and the specification, also without simulation, and
-were checked here by the block and macro benches named in the last column.
+and 11 came from a second reading of the plan and the specification, also without simulation.
+Both held for the plan and were checked here by the benches named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -84,15 +84,15 @@ were checked here by the block and macro benches named in the last column.
      - medium
      - One 20 ps differential kick at the balun 3 ns after EN, with OUTP, OUTN and their
        difference observed from 15 to 20 ns.
-     - stability at every corner; quiet prints the kick's peak at the output (kick_mv).
+     - stability at every corner; quiet prints the kick's peak at the output (kick_uv, about 1 uV).
    * - 10
      - A 3f0 trap across D1 is inductive above 3f0 and resonates with the remaining D1
-       capacitance near 5f0, which lifts the pair's fifth harmonic at D1 from about 40 dB to
-       about 22 dB below A and leaves HRR near 26 dB at fast.
+       capacitance near 5f0. The input block bench at fast shows it: without a 5f0 trap the
+       fifth harmonic at D1 is 33 dB below A at 0 dBm and 26.5 dB at +5 dBm.
      - medium
      - A second series trap at 5f0 (0.435 nH with 15 fF) across D1P and D1N, counted in the f0
-       tank, holds the fifth harmonic 40 dB or more below A.
-     - input_block bench (h5_db at every corner and input level); hrr at every corner.
+       tank. With it the same bench gives 51 dB and 44 dB.
+     - the project's row d1_fifth (input_block.h5_db_0 of 40 dB or more) at every corner; hrr.
    * - 11
      - The power-down row is measured with the reference off, so a fault that leaves the mirror
        branches on while EN is low draws nothing there, yet takes several milliamperes in the
@@ -100,4 +100,4 @@ were checked here by the block and macro benches named in the last column.
      - medium
      - The pd bench measures the asleep rail current twice, with the reference off and with it
        live at 100 uA, and prints the larger as i_vdd_ua.
-     - pd_current at fast (i_vdd_ua_ref0 and i_vdd_ua_ref100).
+     - pd_current and the project's row pd_current_reference_live (i_vdd_ua_ref100) at fast.

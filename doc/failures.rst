@@ -58,6 +58,12 @@ Drive too small in the macro
    -12 dBm. The tail was raised from five to eleven sinks (4.4 mA) and LIN retuned to 0.52 nH,
    which gives A of 0.72 V at slow and 0.77 V at tt.
 
+Input pair VCE at fast
+   With A near 0.75 V the D1 collectors swing up to 1.96 V at fast while the tail sits near
+   0.2 V, so the tone bench prints 1.76 V of VCE on the input pair, above the 1.6 V the plan
+   allows. The output pair peaks at 1.52 V and the core at 1.11 V. This is not fixed yet, and no
+   row of the specification holds it.
+
 A too large at +5 dBm
    With twelve sinks A reached 0.83 V at tt and 0.94 V at +5 dBm, where the core's fifth harmonic
    rose to 22 dB below the third at the output whatever Vos was. Eleven sinks were kept. The input
@@ -66,6 +72,15 @@ A too large at +5 dBm
 
 Detector and bias
 -----------------
+
+Slow wake-up of the bias distribution
+   The first wake bench settled at 28 ns at tt. The internal enable inverter (2 um PMOS) needed
+   5 ns to open about 100 um of switch gates, 100 uA needed 8 ns to pull down 630 um of PMOS
+   mirror gates, and 25 uA charged the follower base bias for 20 ns. The inverter was made as
+   strong as the first, the PMOS mirrors were cut to 30 um per 100 uA, the follower bias runs at
+   100 uA, and IBIN was doubled to 200 uA with an Nx=2 reference in the input block. Wake-up fell to
+   18 to 20 ns at tt. VB1 and VB2 still drift by more than 2% of their step at 30 ns at every
+   corner, and slow and fast settle at 27 to 28 ns, so the wake row is still missed there.
 
 Reference current lost in the master line
    An hv NMOS of 4/2 um per 25 uA needed a gate voltage of 1.1 V, so the reference's own 100 kohm
