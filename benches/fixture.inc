@@ -1,10 +1,8 @@
 * bench fixtures shared by the macro and block testbenches
 
-* 50 ohm source and lumped transformer balun
+* lumped transformer balun
 * the secondary halves differ by 1.21 in inductance, so the outputs differ by 1.10 in amplitude
-.subckt addit_balun outp outn pin_dbm=0 fin_ghz=12.5
-vsrc src 0 dc 0 sin(0 {sqrt(8*50*1e-3*10**(pin_dbm/10))} {fin_ghz*1e9} 0 0 0)
-rsrc src pri 50
+.subckt addit_transformer pri outp outn
 lpri pri 0 5n
 lsecp outp ct 2.744n
 lsecn ct outn 2.268n
@@ -12,6 +10,13 @@ kpp lpri lsecp 0.99
 kpn lpri lsecn 0.99
 kss lsecp lsecn 0.99
 rct ct 0 1m
+.ends addit_transformer
+
+* 50 ohm source at pin_dbm through the balun
+.subckt addit_balun outp outn pin_dbm=0 fin_ghz=12.5
+vsrc src 0 dc 0 sin(0 {sqrt(8*50*1e-3*10**(pin_dbm/10))} {fin_ghz*1e9} 0 0 0)
+rsrc src pri 50
+xtransformer pri outp outn addit_transformer
 .ends addit_balun
 
 * 100 ohm differential load with 20 fF per side
@@ -32,13 +37,7 @@ cref iref 0 50f
 .subckt addit_balun_kick outp outn tkick=4n
 vsrc src 0 dc 0 pulse(0 0.5 {tkick} 5p 5p 20p 1)
 rsrc src pri 50
-lpri pri 0 5n
-lsecp outp ct 2.744n
-lsecn ct outn 2.268n
-kpp lpri lsecp 0.99
-kpn lpri lsecn 0.99
-kss lsecp lsecn 0.99
-rct ct 0 1m
+xtransformer pri outp outn addit_transformer
 .ends addit_balun_kick
 
 * enable through 200 ohm with 100 ps edges, rising at trise

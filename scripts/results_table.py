@@ -73,7 +73,7 @@ def build():
             at_corner = [float(row["value"]) for row in mine if row["where"].split()[0] == corner]
             if at_corner:
                 cells.append(f"{worst(spec, at_corner):.4g}")
-            elif corner not in spec.get("corners", CORNERS):
+            elif corner not in spec.get("corners", ("tt",) if "samples" in spec else CORNERS):
                 cells.append("not held")
             else:
                 cells.append("not run")
