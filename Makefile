@@ -10,15 +10,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a missed row makes signoff sim exit non-zero; the summary still fails if a figure is missing
 sim:
 	@mkdir -p build
-	-$(SIGNOFF) sim signoff/addit.toml tone --corner $(CORNER) --samples 0 --at pin_dbm=0 --at fin_ghz=12.5 \
-		--out build/sim/tone.$(CORNER) > build/sim.tone.$(CORNER).log
-	$(PYTHON) -m measure.summary tone build/sim.tone.$(CORNER).log
+	@$(SIGNOFF) sim signoff/addit.toml tone --corner $(CORNER) --samples 0 --at pin_dbm=0 --at fin_ghz=12.5 \
+		--out build/sim/tone.$(CORNER) > build/sim.tone.$(CORNER).log || true
+	@$(PYTHON) -m measure.summary tone build/sim.tone.$(CORNER).log
 
 wake:
 	@mkdir -p build
-	-$(SIGNOFF) sim signoff/addit.toml wake --corner $(CORNER) --out build/sim/wake.$(CORNER) \
-		> build/sim.wake.$(CORNER).log
-	$(PYTHON) -m measure.summary wake build/sim.wake.$(CORNER).log
+	@$(SIGNOFF) sim signoff/addit.toml wake --corner $(CORNER) --out build/sim/wake.$(CORNER) \
+		> build/sim.wake.$(CORNER).log || true
+	@$(PYTHON) -m measure.summary wake build/sim.wake.$(CORNER).log
 
 sizing:
 	$(PYTHON) sizing/npn13g2.py

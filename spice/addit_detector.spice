@@ -30,7 +30,7 @@ xmpo IBO pgate VDD VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=9p ad=9p ps=60.6u pd=60
 * follower base bias
 * the drop across rbias holds the follower emitters near 0.3 V over temperature
 xmpb1 bias_top pgate VDD VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=9p ad=9p ps=60.6u pd=60.6u
-* 100 uA into an Nx=4 diode keeps the density of the first 25 uA cut and charges the follower bases within 3 ns
+* 100 uA charges the follower bases within 3 ns at wake-up; Nx=4 keeps the diode at the density of 25 uA in Nx=1
 xrbias bias_top bias_mid VSS rppd w=1u l=13u b=0
 xqbias bias_mid bias_mid VSS VSS npn13G2 Nx=4
 xcbias bias_top VSS cap_cmim w=7u l=7u
@@ -46,6 +46,7 @@ xctn basen VSS cap_cmim w=5.2u l=5.2u
 xctr baser VSS cap_cmim w=7.4u l=7.4u
 
 * detector followers, peak held on each side
+* 25 uA per Nx=2 unit is deep in the flat part of the sizing table (gm/IC of 37 /V), so the peak shortfall tracks VT alone
 xqdp1 detcol basep holdp VSS npn13G2 Nx=2
 xqdp2 detcol basep holdp VSS npn13G2 Nx=2
 xqdn1 detcol basen holdn VSS npn13G2 Nx=2
