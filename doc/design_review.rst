@@ -84,14 +84,17 @@ Both held for the plan and were checked here by the benches named in the last co
      - medium
      - One 20 ps differential kick at the balun 3 ns after EN, with OUTP, OUTN and their
        difference observed from 15 to 20 ns.
-     - stability at every corner; quiet prints the kick's peak at the output (kick_uv, about 1 uV).
+     - stability at every corner; quiet prints the kick's peak at the output (kick_uv, 1.3 uV at
+       tt in a ``signoff sim`` run on commit 297394c).
    * - 10
      - A 3f0 trap across D1 is inductive above 3f0 and resonates with the remaining D1
-       capacitance near 5f0. The input block bench at fast shows it: without a 5f0 trap the
-       fifth harmonic at D1 is 33 dB below A at 0 dBm and 26.5 dB at +5 dBm.
+       capacitance near 5f0. The input block bench at fast shows it: run by hand on commit
+       297394c with the 5f0 trap deleted, it puts the fifth harmonic at D1 33 dB below A at
+       0 dBm and 26.5 dB at +5 dBm.
      - medium
      - A second series trap at 5f0 (0.435 nH with 15 fF) across D1P and D1N, counted in the f0
-       tank. With it the same bench gives 51 dB and 44 dB.
+       tank. With it the same bench gives 51 dB and 44 dB (``make check`` and ``make blocks`` on
+       that commit).
      - the project's row d1_fifth (input_block.h5_db_0 of 40 dB or more) at every corner; hrr.
    * - 11
      - The power-down row is measured with the reference off, so a fault that leaves the mirror

@@ -1,7 +1,11 @@
 Design failures
 ===============
 
-Each entry names a failure met while the first cut was designed, its cause and its fix.
+Each entry names a failure met while the first cut was designed, its cause and its fix. The
+figures come from the block and macro benches run with ``signoff sim`` while designing, on the
+schematic at tt unless a corner is named, and describe the circuit as it was then. Where an entry
+says so, a figure comes from the ``make check`` run that the README's results table names
+(commit 297394c). The current figures are those of that table.
 
 Core
 ----
@@ -56,11 +60,11 @@ Drive too small in the macro
    The block met A = 0.53 V into its 80 fF stand-in load, but in the macro the core and detector
    load D1 to about 180 ohm differential and A fell to 0.36 V, and at slow the output stayed at
    -12 dBm. The tail was raised from five to eleven sinks (4.4 mA) and LIN retuned to 0.52 nH,
-   which gives A of 0.72 V at slow and 0.77 V at tt.
+   which gives A of 0.72 V at slow and 0.77 V at tt (tone bench copies with internal probes).
 
 Input pair VCE at fast
    With A near 0.75 V the D1 collectors swing up to 1.96 V at fast while the tail sits near
-   0.2 V, so the tone bench prints 1.76 V of VCE on the input pair, above the 1.6 V the plan
+   0.2 V, so the tone bench of the ``make check`` run of the results table prints 1.76 V of VCE on the input pair, above the 1.6 V the plan
    allows. The output pair peaks at 1.52 V and the core at 1.11 V. This is not fixed yet, and no
    row of the specification holds it.
 
@@ -123,7 +127,7 @@ Output pair starved of drive in the macro
    The block was designed for 1.4 mA of 3f0 current a side from the core, but the core delivers
    about a quarter of that at A = 0.36 V, and the output fell to -20 dBm. The core tail was raised
    to 6.3 mA and A to about 0.75 V (see the input block), which gives -3.3 dBm at tt and -5.9 dBm
-   at slow.
+   at slow in the ``make check`` run of the results table.
 
 Benches
 -------

@@ -23,8 +23,8 @@ VBE_GRID = np.round(np.arange(0.70, 1.061, 0.01), 3)
 
 # every HBT of the macro: role, instances, Nx each, mean collector current per instance (A)
 MACRO_HBTS = [
-    ("input pair, each side", 1, 4, 1.4e-3),
-    ("input tail sink", 7, 4, 0.4e-3),
+    ("input pair, each side", 1, 4, 2.2e-3),
+    ("input tail sink", 11, 4, 0.4e-3),
     ("input sink reference", 1, 2, 0.2e-3),
     ("core q1 to q4, each device", 2, 2, 0.79e-3),
     ("core tail sink", 9, 4, 0.7e-3),

@@ -14,7 +14,7 @@ xrbiasp IBIN BASEP VSS rppd w=0.5u l=7.4u b=0
 xrbiasn IBIN BASEN VSS rppd w=0.5u l=7.4u b=0
 
 * pair
-* nx = 4 at 1 mA each (fT about 180 GHz at 27 C, sizing/npn13g2_gm_ic_ft.csv) keeps vbe 15 mV below nx = 2, which the sink headroom needs
+* nx = 4 at 2.2 mA each (fT about 250 GHz at 27 C, sizing/npn13g2_gm_ic_ft.csv) keeps vbe 15 mV below nx = 2, which the sink headroom needs
 xq1 D1P BASEP TAIL VSS npn13G2 Nx=4
 xq2 D1N BASEN TAIL VSS npn13G2 Nx=4
 

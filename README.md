@@ -100,5 +100,6 @@ in signoff/pending with their measured figures; CI prints that list after every 
 
 ## Documents
 
-doc/design_review.rst holds the findings of the plan's review and the tests that cover them, and
-doc/failures.rst the design failures met so far with their causes and fixes.
+Two documents sit beside the sources under doc/. Design review holds the findings of the plan's
+review and the tests that cover them, and Design failures the failures met so far with their
+causes and fixes.
