@@ -3,9 +3,11 @@ SHELL := /bin/bash
 CORNER ?= tt
 PYTHON ?= python3
 SIGNOFF ?= signoff
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+DRAWN := addit_core addit_detector
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim wake sizing test check results blocks layout model-sweep datasheet clean
+.PHONY: sim wake sizing test check results blocks layout crossings model-sweep datasheet clean
 
 # a missed row makes signoff sim exit non-zero; the summary still fails if a figure is missing
 sim:
@@ -26,7 +28,7 @@ sizing:
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-check: test
+check: test layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -34,7 +36,15 @@ check: test
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-layout model-sweep datasheet:
+# drawn every time, because a few seconds is less than the risk of a stale cell
+layout:
+	@mkdir -p build/layout
+	@for cell in $(DRAWN); do \
+		$(LAYOUT_PYTHON) layout/$$cell.py build/layout/$$cell.gds || exit 1; \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+
+model-sweep datasheet:
 	@echo "make $@ is not built yet; it stands in signoff/pending" >&2; exit 1
 
 clean:

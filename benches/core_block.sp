@@ -1,115 +1,93 @@
-core block, Vos sweep for the f0 null
+ADDIT core block testbench
 .include spice/addit.spice
+.include spice/addit_input.spice
+.include spice/addit_detector.spice
+.include spice/addit_output.spice
+.include benches/fixture.inc
 
-.param a_drive=0.5 vos=0.166 f0=12.5e9
+.param pin_dbm=0 fin_ghz=12.5 tone_ns=16 dvos_mv=0
+.csparam fin_ghz={fin_ghz}
+.csparam tone_ns={tone_ns}
 
+* the core in the macro's own surroundings, with Vos moved by dvos_mv between the detector and the core
 vdd vdd 0 {vdd}
-vd1p d1p 0 dc {vdd} sin({vdd} {a_drive/2} {f0})
-vd1n d1n 0 dc {vdd} sin({vdd} {-a_drive/2} {f0})
-vb1 vb1 0 {vdd-0.15}
-vb2 vb2 0 {vdd-0.15-vos}
-ibc vdd ibc 200u
-venb enb 0 0
-
-xdut vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb ibc enb addit_core
-xltail tail tailb addit_inductor l=0.6n fq=25e9
-
-* 3f0 tanks with the output pair as a stand-in load
-vsensep c3p_tank c3p 0
-vsensen c3n_tank c3n 0
-xlmidp vdd c3p_tank addit_inductor l=0.3n fq=37.5e9
-xlmidn vdd c3n_tank addit_inductor l=0.3n fq=37.5e9
-cloadp c3p 0 40f
-cloadn c3n 0 40f
-rload c3p c3n 1k
+xbalun inp inn addit_balun pin_dbm={pin_dbm} fin_ghz={fin_ghz}
+xreference iref addit_reference
+ven en_source 0 {vdd}
+ren en_source en 200
+xinput vdd 0 inp inn d1p d1n ibin enb addit_input
+xdetector vdd 0 d1p d1n iref en enb vb1 vb2_detector ibin ibc ibo addit_detector
+voffset vb2_detector vb2 dc {dvos_mv*1m}
+xcore vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb ibc enb addit_core
+xoutput vdd 0 c3p c3n outp outn ibo enb addit_output
+xnetwork vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb outp outn ibin ibc ibo enb addit_network
+xload outp outn addit_load
 
 .control
 set noaskquit
-save i(vsensep) i(vsensen)
+save v(d1p) v(d1n) v(c3p) v(c3n) v(vb1) v(vb2)
+let fundamental = fin_ghz * 1e9
+let stop = tone_ns * 1e-9
+let window_start = stop - 16 / fundamental
+let record_step = 1 / (fundamental * 160)
 setplot const
-let f0 = 12.5e9
-let tstart = 6n - 16/f0
-let step = 6
-let offsets = vector(5) * step - 2 * step
-let power1 = vector(5)
-let amplitudes = vector(3)
-let optimum = vector(3)
-let amplitudes[0] = 0.4
-let amplitudes[1] = 0.5
-let amplitudes[2] = 0.7
+let offsets = vector(2) * 2
+let real_c3 = vector(2)
+let imag_c3 = vector(2)
+let third_c3 = vector(2)
+let vos = vector(2)
+let drive = vector(2)
 
-let n = 0
-while n < 3
-  let k = 0
-  while k < 5
-    let vos_try = 0.018 + 0.297 * amplitudes[n] + offsets[k] * 1e-3
-    let a_try = amplitudes[n]
-    alterparam a_drive = $&a_try
-    alterparam vos = $&vos_try
-    reset
-    tran 0.25p 6n $&tstart
-    linearize
-    let out = i(vsensep) - i(vsensen)
-    let phase = 2 * pi * f0 * time
-    let re1 = 2 * mean(out * cos(phase))
-    let im1 = 2 * mean(out * sin(phase))
-    let const.power1[const.k] = re1^2 + im1^2
-    setplot const
-    destroy all
-    let k = k + 1
-  end
-
-  * parabola through the least |f0|^2 and its neighbours
-  let best = 0
-  let j = 1
-  while j < 5
-    if power1[j] < power1[best]
-      let best = j
-    end
-    let j = j + 1
-  end
-  if best = 0
-    let best = 1
-  end
-  if best = 4
-    let best = 3
-  end
-  let below = power1[best - 1]
-  let middle = power1[best]
-  let above = power1[best + 1]
-  let shift = step * (below - above) / (2 * (below - 2 * middle + above))
-  let optimum[n] = 18 + 297 * amplitudes[n] + offsets[best] + shift
-  let n = n + 1
+* f0 at c3 as a phasor against the drive at d1, at the macro's own Vos and 2 mV above it
+let k = 0
+while k < 2
+  let step_mv = offsets[k]
+  alterparam dvos_mv = $&step_mv
+  reset
+  tran $&record_step $&stop $&window_start 0.5p
+  linearize
+  let phase = 2 * pi * fundamental * (time - time[0])
+  let d1 = v(d1p) - v(d1n)
+  let c3 = v(c3p) - v(c3n)
+  let d1_real = 2 * mean(d1 * cos(phase))
+  let d1_imag = -2 * mean(d1 * sin(phase))
+  let c3_real = 2 * mean(c3 * cos(phase))
+  let c3_imag = -2 * mean(c3 * sin(phase))
+  let d1_magnitude = sqrt(d1_real^2 + d1_imag^2)
+  let const.real_c3[const.k] = (c3_real * d1_real + c3_imag * d1_imag) / d1_magnitude
+  let const.imag_c3[const.k] = (c3_imag * d1_real - c3_real * d1_imag) / d1_magnitude
+  let const.third_c3[const.k] = sqrt((2 * mean(c3 * cos(3 * phase)))^2 + (2 * mean(c3 * sin(3 * phase)))^2)
+  let const.vos[const.k] = mean(v(vb1) - v(vb2))
+  let const.drive[const.k] = d1_magnitude
+  setplot const
+  destroy all
+  let k = k + 1
 end
 
-let vos_a400 = optimum[0]
-let vos_a500 = optimum[1]
-let vos_a700 = optimum[2]
-let slope = (optimum[2] - optimum[0]) / 300
-echo "vos_opt_mv_a400 = $&vos_a400"
-echo "vos_opt_mv_a500 = $&vos_a500"
-echo "vos_opt_mv_a700 = $&vos_a700"
-echo "vos_slope = $&slope"
-
-* harmonics of the core current at the optimum for A = 0.5 V
-let vos_try = vos_a500 * 1e-3
-alterparam a_drive = 0.5
-alterparam vos = $&vos_try
-reset
-tran 0.25p 6n $&tstart
-linearize
-let out = i(vsensep) - i(vsensen)
-let phase = 2 * pi * 12.5e9 * time
-let i1 = sqrt((2 * mean(out * cos(phase)))^2 + (2 * mean(out * sin(phase)))^2)
-let i2 = sqrt((2 * mean(out * cos(2 * phase)))^2 + (2 * mean(out * sin(2 * phase)))^2)
-let i3 = sqrt((2 * mean(out * cos(3 * phase)))^2 + (2 * mean(out * sin(3 * phase)))^2)
-let i4 = sqrt((2 * mean(out * cos(4 * phase)))^2 + (2 * mean(out * sin(4 * phase)))^2)
-let i5 = sqrt((2 * mean(out * cos(5 * phase)))^2 + (2 * mean(out * sin(5 * phase)))^2)
-let i3_ma = i3 * 1e3
-let rej1 = 20 * log10(i3 / i1)
-let rej5 = 20 * log10(i3 / i5)
-echo "i3f0_ma = $&i3_ma"
-echo "core_rej_f0_db = $&rej1"
-echo "core_rej_5f0_db = $&rej5"
+* the null of f0 along the line through both phasors, and what no Vos removes
+let slope_real = (real_c3[1] - real_c3[0]) / 2
+let slope_imag = (imag_c3[1] - imag_c3[0]) / 2
+let shift = -(real_c3[0] * slope_real + imag_c3[0] * slope_imag) / (slope_real^2 + slope_imag^2)
+let floor_real = real_c3[0] + shift * slope_real
+let floor_imag = imag_c3[0] + shift * slope_imag
+let floor = sqrt(floor_real^2 + floor_imag^2)
+let c3_f0_mv = 1e3 * sqrt(real_c3[0]^2 + imag_c3[0]^2)
+let c3_f0_deg = 180 / pi * atan(imag_c3[0] / real_c3[0]) + 180 * (real_c3[0] < 0) * (1 - 2 * (imag_c3[0] < 0))
+let c3_f3_mv = 1e3 * third_c3[0]
+let vos_mv = 1e3 * vos[0]
+let a_d1_v = drive[0]
+let core_null_mv = vos_mv + shift
+let null_offset_mv = -shift
+let f0_floor_db = 20 * log10(third_c3[0] / floor)
+let f0_slope_uv_per_mv = 1e6 * sqrt(slope_real^2 + slope_imag^2)
+echo "vos_mv = $&vos_mv"
+echo "a_d1_v = $&a_d1_v"
+echo "c3_f0_mv = $&c3_f0_mv"
+echo "c3_f0_deg = $&c3_f0_deg"
+echo "c3_f3_mv = $&c3_f3_mv"
+echo "core_null_mv = $&core_null_mv"
+echo "null_offset_mv = $&null_offset_mv"
+echo "f0_slope_uv_per_mv = $&f0_slope_uv_per_mv"
+echo "f0_floor_db = $&f0_floor_db"
 .endc
 .end

@@ -34,8 +34,8 @@ cref iref 0 50f
 .ends addit_reference
 
 * 50 ohm source that delivers one 20 ps differential kick at tkick, through the same balun
-.subckt addit_balun_kick outp outn tkick=4n
-vsrc src 0 dc 0 pulse(0 0.5 {tkick} 5p 5p 20p 1)
+.subckt addit_balun_kick outp outn tkick=1n kick_v=0.5
+vsrc src 0 dc 0 pulse(0 {kick_v} {tkick} 5p 5p 20p 1)
 rsrc src pri 50
 xtransformer pri outp outn addit_transformer
 .ends addit_balun_kick
@@ -45,3 +45,11 @@ xtransformer pri outp outn addit_transformer
 ven src 0 dc 0 pwl(0 0 {trise} 0 {trise+100p} {level})
 ren src en 200
 .ends addit_enable
+
+* 50 ohm source whose power steps from pin_dbm to pin_step_dbm at tstep, through the same balun
+.subckt addit_balun_step outp outn pin_dbm=-5 pin_step_dbm=5 fin_ghz=12.5 tstep=6n
+.param low={sqrt(8*50*1e-3*10**(pin_dbm/10))} high={sqrt(8*50*1e-3*10**(pin_step_dbm/10))}
+bsrc src 0 v = ({low} + ({high} - {low}) * u(time - {tstep})) * sin(2 * 3.14159265 * {fin_ghz} * 1e9 * time)
+rsrc src pri 50
+xtransformer pri outp outn addit_transformer
+.ends addit_balun_step

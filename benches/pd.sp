@@ -15,8 +15,9 @@ xload outp outn addit_load
 
 .control
 set noaskquit
-save i(vdd) l.xdut.xlinp.lind#branch l.xdut.xlinn.lind#branch l.xdut.xlmidp.lind#branch
-+ l.xdut.xlmidn.lind#branch l.xdut.xloutp.lind#branch l.xdut.xloutn.lind#branch
+save i(vdd) l.xdut.xnetwork.xlin.la#branch l.xdut.xnetwork.xlin.lb#branch
++ l.xdut.xnetwork.xlmidp.lind#branch l.xdut.xnetwork.xlmidn.lind#branch
++ l.xdut.xnetwork.xloutp.lind#branch l.xdut.xnetwork.xloutn.lind#branch
 
 * asleep with the reference off, then live, 20 ns each, rail current over the last 5 ns
 setplot const
@@ -25,9 +26,10 @@ foreach reference 0 100
   alterparam iref_ua = $reference
   reset
   tran 1p 20n 0 1p
-  let input = l.xdut.xlinp.lind#branch + l.xdut.xlinn.lind#branch
-  let core = l.xdut.xlmidp.lind#branch + l.xdut.xlmidn.lind#branch
-  let output = l.xdut.xloutp.lind#branch + l.xdut.xloutn.lind#branch
+  * la runs from d1p to the tap, lb from the tap to d1n
+  let input = l.xdut.xnetwork.xlin.lb#branch - l.xdut.xnetwork.xlin.la#branch
+  let core = l.xdut.xnetwork.xlmidp.lind#branch + l.xdut.xnetwork.xlmidn.lind#branch
+  let output = l.xdut.xnetwork.xloutp.lind#branch + l.xdut.xnetwork.xloutn.lind#branch
   meas tran rail avg i(vdd) from=15n to=20n
   meas tran input_avg avg input from=15n to=20n
   meas tran core_avg avg core from=15n to=20n

@@ -2,9 +2,10 @@ ADDIT tone bench
 .include spice/addit.spice
 .include benches/fixture.inc
 
-.param pin_dbm=0 fin_ghz=12.5
+.param pin_dbm=0 fin_ghz=12.5 tone_ns=16
 .csparam fin_ghz={fin_ghz}
 .csparam supply={vdd}
+.csparam tone_ns={tone_ns}
 
 vdd vdd 0 {vdd}
 xbalun inp inn addit_balun pin_dbm={pin_dbm} fin_ghz={fin_ghz}
@@ -18,41 +19,46 @@ xload outp outn addit_load
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(inp) v(inn) i(vdd) v(xdut.xoutput.tail) v(xdut.c3p) v(xdut.c3n) v(xdut.tail)
-+ v(xdut.d1p) v(xdut.d1n) v(xdut.xinput.tail)
+save v(outp) v(outn) v(inp) v(inn) i(vdd) v(xdut.d1p) v(xdut.d1n) v(xdut.vb1) v(xdut.vb2)
++ v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4) v(xdut.c3p) v(xdut.c3n) v(xdut.tail)
++ v(xdut.xinput.tail) v(xdut.xinput.sinke1) v(xdut.xinput.mirror) v(xdut.xoutput.tail)
 
-* 160 samples a period for the record, 0.25 ps steps at most for the solver
+* the record keeps the last 6 ns, which hold both drift windows
 let fundamental = fin_ghz * 1e9
+let stop = tone_ns * 1e-9
+let record_start = stop - 6n
 let record_step = 1 / (fundamental * 160)
-let window_start = 8n - 16 / fundamental
-tran $&record_step 8n 0 0.25p
+let window_start = stop - 16 / fundamental
+tran $&record_step $&stop $&record_start 0.5p
 
-meas tran i_supply avg i(vdd) from=$&window_start to=8n
-meas tran inp_pp pp v(inp) from=$&window_start to=8n
-meas tran inn_pp pp v(inn) from=$&window_start to=8n
+meas tran i_supply avg i(vdd) from=$&window_start to=$&stop
+meas tran inp_pp pp v(inp) from=$&window_start to=$&stop
+meas tran inn_pp pp v(inn) from=$&window_start to=$&stop
 let p_dc_mw = (-i_supply + 100u) * supply * 1e3
 let balun_ratio = inp_pp / inn_pp
 echo "p_dc_mw = $&p_dc_mw"
 echo "balun_ratio = $&balun_ratio"
 
-* largest collector-emitter voltage of each pair, over the record window
-let out_high = (v(outp) + v(outn) + abs(v(outp) - v(outn))) / 2
-let core_high = (v(xdut.c3p) + v(xdut.c3n) + abs(v(xdut.c3p) - v(xdut.c3n))) / 2
-let input_high = (v(xdut.d1p) + v(xdut.d1n) + abs(v(xdut.d1p) - v(xdut.d1n))) / 2
-let vce_output = out_high - v(xdut.xoutput.tail)
-let vce_core = core_high - v(xdut.tail)
-let vce_input = input_high - v(xdut.xinput.tail)
-meas tran vce_output_max max vce_output from=$&window_start to=8n
-meas tran vce_core_max max vce_core from=$&window_start to=8n
-meas tran vce_input_max max vce_input from=$&window_start to=8n
-let vce_max_v = (vce_output_max + vce_core_max + abs(vce_output_max - vce_core_max)) / 2
-let vce_max_v = (vce_max_v + vce_input_max + abs(vce_max_v - vce_input_max)) / 2
-echo "vce_max_v = $&vce_max_v"
-
-linearize v(outp) v(outn)
+linearize
 let outp = v(outp)
 let outn = v(outn)
-let f0 = outp * 0 + fin_ghz * 1e9
-wrdata tone.txt outp outn f0
+let d1p = v(xdut.d1p)
+let d1n = v(xdut.d1n)
+let vb1 = v(xdut.vb1)
+let vb2 = v(xdut.vb2)
+let b1 = v(xdut.xcore.b1)
+let b2 = v(xdut.xcore.b2)
+let b3 = v(xdut.xcore.b3)
+let b4 = v(xdut.xcore.b4)
+let c3p = v(xdut.c3p)
+let c3n = v(xdut.c3n)
+let core_tail = v(xdut.tail)
+let input_tail = v(xdut.xinput.tail)
+let sink_emitter = v(xdut.xinput.sinke1)
+let sink_base = v(xdut.xinput.mirror)
+let output_tail = v(xdut.xoutput.tail)
+let f0 = outp * 0 + fundamental
+wrdata tone.txt outp outn d1p d1n vb1 vb2 b1 b2 b3 b4 c3p c3n core_tail input_tail sink_emitter
++ sink_base output_tail f0
 .endc
 .end

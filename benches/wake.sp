@@ -2,8 +2,9 @@ ADDIT wake-up bench
 .include spice/addit.spice
 .include benches/fixture.inc
 
-.param pin_dbm=0 fin_ghz=12.5
+.param pin_dbm=0 fin_ghz=12.5 wake_ns=30
 .csparam fin_ghz={fin_ghz}
+.csparam wake_ns={wake_ns}
 
 vdd vdd 0 {vdd}
 xbalun inp inn addit_balun pin_dbm={pin_dbm} fin_ghz={fin_ghz}
@@ -20,7 +21,8 @@ save v(outp) v(outn) v(en) v(xdut.vb1) v(xdut.vb2) v(xdut.ibin) v(xdut.ibc) v(xd
 
 let fundamental = fin_ghz * 1e9
 let record_step = 1 / (fundamental * 160)
-tran $&record_step 30n 0 0.25p
+let stop = wake_ns * 1e-9
+tran $&record_step $&stop 0 0.5p
 
 linearize
 let outp = v(outp)

@@ -50,7 +50,16 @@ def wake_time(time, output, start, f0):
         if abs(level) > LEVEL_DB or window["hrr_db"] < HRR_DB:
             last_failing = k
     end = first + last_failing * period + width - 1
-    return float(time[end] - start), windows[-1]
+    return float(time[end] - start), windows[-1], drift(windows)
+
+
+def drift(windows):
+    """Change of the 3f0 line and of HRR, in dB, between the last two windows that do not overlap."""
+    if len(windows) <= WINDOW_PERIODS:
+        raise MeasurementError(f"fewer than two separate windows of {WINDOW_PERIODS} periods")
+    last, before = windows[-1], windows[-1 - WINDOW_PERIODS]
+    level = 20 * np.log10(max(last["lines"][3], 1e-30) / max(before["lines"][3], 1e-30))
+    return {"level_db": abs(float(level)), "hrr_db": abs(last["hrr_db"] - before["hrr_db"])}
 
 
 def node_settling(time, values, start, fraction=0.02):

@@ -16,8 +16,9 @@ def measure(path=None, f0=12.5e9):
     if high - enable.min() < 0.5:
         raise MeasurementError("EN does not switch")
     start = crossing(time, enable, (high + enable.min()) / 2, rising=True)
-    settling, last = wake_time(time, outp - outn, start, f0)
-    figures = {"t_wake_ns": settling * 1e9, "hrr_settled_db": last["hrr_db"]}
+    settling, last, change = wake_time(time, outp - outn, start, f0)
+    figures = {"t_wake_ns": settling * 1e9, "hrr_settled_db": last["hrr_db"],
+               "settled_drift_db": change["level_db"], "settled_hrr_drift_db": change["hrr_db"]}
     for name, values in zip(BIAS_NODES, columns[3:]):
         settling, settled = node_settling(time, values, start)
         figures[f"t_{name}_ns"] = settling * 1e9

@@ -4,6 +4,16 @@ lind a mid {l}
 rloss mid b {2*3.14159265*fq*l/5}
 .ends addit_inductor
 
+* centre-tapped pair of coupled inductors, Q of 5 at fq in the differential mode
+* each half is l, so the differential inductance is 2 l (1 + k) and each side's common-mode one l (1 - k)
+.subckt addit_inductor_tapped a b tap l=0.3n k=0.7 fq=12.5e9
+la a mida {l}
+ra mida tap {2*3.14159265*fq*l*(1+k)/5}
+lb tap midb {l}
+rb midb b {2*3.14159265*fq*l*(1+k)/5}
+kab la lb {k}
+.ends addit_inductor_tapped
+
 .subckt addit VDD VSS INP INN OUTP OUTN EN IREF
 
 * blocks
@@ -11,10 +21,17 @@ xinput VDD VSS INP INN D1P D1N IBIN ENB addit_input
 xcore VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB IBC ENB addit_core
 xdetector VDD VSS D1P D1N IREF EN ENB VB1 VB2 IBIN IBC IBO addit_detector
 xoutput VDD VSS C3P C3N OUTP OUTN IBO ENB addit_output
+xnetwork VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB OUTP OUTN IBIN IBC IBO ENB addit_network
+.ends addit
+
+* inductors, traps and wire loads between the blocks, kept apart so that block testbenches can reuse them
+.subckt addit_network VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB OUTP OUTN IBIN IBC IBO ENB
 
 * f0 tank at d1
-xlinp VDD D1P addit_inductor l=0.52n fq=12.5e9
-xlinn VDD D1N addit_inductor l=0.52n fq=12.5e9
+* the coupled, centre-tapped inductor keeps 1.04 nH across d1 but only 46 pH to the tap in common
+* mode, which moves the common-mode resonance from near 2f0 to about 57 GHz; 10 ohm at the tap damps it
+xlin D1P D1N LINTAP addit_inductor_tapped l=0.289n k=0.8 fq=12.5e9
+xrlintap VDD LINTAP VSS rppd w=40u l=0.4u b=0
 
 * series traps across d1
 * the 3f0 trap turns inductive above 3f0 and would resonate with d1 near 5f0, so a 5f0 trap follows it
@@ -45,4 +62,4 @@ xwibin IBIN VSS cparasitic c=5f
 xwibc IBC VSS cparasitic c=5f
 xwibo IBO VSS cparasitic c=5f
 xwenb ENB VSS cparasitic c=15f
-.ends addit
+.ends addit_network

@@ -1,5 +1,4 @@
 .subckt addit_detector VDD VSS D1P D1N IREF EN ENB VB1 VB2 IBIN IBC IBO
-+ r1_ohm=1452 r2_ohm=1801 re_ohm=966 replica_ua=200 follower_ua=50
 
 * enable buffer
 * ENB drives the power-down gates of every block (about 100 fF)
@@ -12,7 +11,6 @@ xmne enable ENB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=17.2u 
 * master gate line
 * the reference keeps IREF live in sleep, so the line needs no switch of its own
 xmnref IREF IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=4 as=24p ad=24p ps=161u pd=161u
-xcref IREF VSS cparasitic c=50f
 
 * pmos gate line, pulled to VDD in sleep
 xmnp pdrain IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=4 as=24p ad=24p ps=161u pd=161u
@@ -20,7 +18,6 @@ xswp pgate enable pdrain VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=21u 
 * 30 um per 100 uA keeps 0.2 V of headroom at slow and lets 100 uA pull the line down in 3 ns at wake-up
 xmpref pgate pgate VDD VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=9p ad=9p ps=60.6u pd=60.6u
 xpup pgate enable VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xcpgate pgate VSS cparasitic c=30f
 
 * bias outputs
 xmpin IBIN pgate VDD VDD sg13_hv_pmos w=60u l=0.5u ng=2 as=18p ad=18p ps=121u pd=121u
@@ -46,7 +43,7 @@ xctn basen VSS cap_cmim w=5.2u l=5.2u
 xctr baser VSS cap_cmim w=7.4u l=7.4u
 
 * detector followers, peak held on each side
-* 25 uA per Nx=2 unit is deep in the flat part of the sizing table (gm/IC of 37 /V), so the peak shortfall tracks VT alone
+* 50 uA per Nx=2 unit is still in the flat part of the sizing table, so the peak shortfall tracks VT alone
 xqdp1 detcol basep holdp VSS npn13G2 Nx=2
 xqdp2 detcol basep holdp VSS npn13G2 Nx=2
 xqdn1 detcol basen holdn VSS npn13G2 Nx=2
@@ -59,12 +56,14 @@ xqr1 repcol baser repemit VSS npn13G2 Nx=1
 xqr2 repcol baser repemit VSS npn13G2 Nx=1
 
 * amplitude current, averaged over both sides
-xrep holdp repemit VSS rppd w=1u l={2*re_ohm/260*1u} b=0
-xren holdn repemit VSS rppd w=1u l={2*re_ohm/260*1u} b=0
+xrep holdp repemit VSS rppd w=1u l=3.72u b=0
+xren holdn repemit VSS rppd w=1u l=3.72u b=0
 
 * collector loads and filter
-xr2 VDD detcol VSS rppd w=1u l={r2_ohm/260*1u} b=0
-xr1 VDD repcol VSS rppd w=1u l={r1_ohm/260*1u} b=0
+* R1 and R2 are half the first cut's at twice the current, because with the core's base networks
+* on VB1 and VB2 their source resistance set a 3 ns tail on Vos
+xr2 VDD detcol VSS rppd w=1u l=3.46u b=0
+xr1 VDD repcol VSS rppd w=1u l=2.79u b=0
 xc2 VDD detcol cap_cmim w=11u l=11u
 xc1 VDD repcol cap_cmim w=15u l=15u
 xrf2 detcol VB2 VSS rppd w=1u l=1.9u b=0
@@ -73,9 +72,9 @@ xcf2 VB2 VSS cap_cmim w=9.5u l=9.5u
 xcf1 VB1 VSS cap_cmim w=9.5u l=9.5u
 
 * follower sinks from the master line
-xmsp sinkp IREF VSS VSS sg13_hv_nmos w={follower_ua/25*20u} l=1u ng=2 as={follower_ua/25*6p} ad={follower_ua/25*6p} ps={follower_ua/25*41u} pd={follower_ua/25*41u}
-xmsn sinkn IREF VSS VSS sg13_hv_nmos w={follower_ua/25*20u} l=1u ng=2 as={follower_ua/25*6p} ad={follower_ua/25*6p} ps={follower_ua/25*41u} pd={follower_ua/25*41u}
-xmsr sinkr IREF VSS VSS sg13_hv_nmos w={replica_ua/25*20u} l=1u ng=2 as={replica_ua/25*6p} ad={replica_ua/25*6p} ps={replica_ua/25*41u} pd={replica_ua/25*41u}
+xmsp sinkp IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=2 as=24p ad=24p ps=164u pd=164u
+xmsn sinkn IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=2 as=24p ad=24p ps=164u pd=164u
+xmsr sinkr IREF VSS VSS sg13_hv_nmos w=320u l=1u ng=4 as=96p ad=96p ps=656u pd=656u
 xswsp holdp enable sinkp VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6p ad=6p ps=41u pd=41u
 xswsn holdn enable sinkn VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6p ad=6p ps=41u pd=41u
 xswsr repemit enable sinkr VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=12p ad=12p ps=81u pd=81u

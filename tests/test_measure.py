@@ -110,40 +110,132 @@ class Files(unittest.TestCase):
         with self.assertRaisesRegex(MeasurementError, "16 are needed"):
             whole_periods(time, F0, 16)
 
-    def test_tone_post_script(self):
-        count = PERIOD * 40
+    def tone_record(self, levels_before, levels_after, switch, count=PERIOD * 80, **columns):
         time = np.arange(count) * STEP
         phase = 2 * math.pi * F0 * time
-        outp = 0.15 * np.cos(3 * phase) + 0.002 * np.cos(phase)
+        before = sum(a * np.cos(k * phase) for k, a in levels_before.items())
+        after = sum(a * np.cos(k * phase) for k, a in levels_after.items())
+        output = np.where(time < switch, before, after)
+        signals = {name: np.full(count, 1.0) for name in tone.COLUMNS}
+        signals.update(outp=output / 2, outn=-output / 2, f0=np.full(count, F0))
+        signals.update({name: make(time, phase) for name, make in columns.items()})
+        return time, signals
+
+    def run_tone(self, time, signals, names=None):
+        names = names or tone.COLUMNS
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "tone.txt"
-            write_columns(path, ["time", "outp", "outn", "f0"],
-                          [time, outp, -outp, np.full(count, F0)])
-            figures = tone.measure(path)
-        self.assertAlmostEqual(figures["hrr_db"], 20 * math.log10(0.15 / 0.002), delta=0.02)
+            write_columns(path, ["time"] + names, [time] + [signals[name] for name in names])
+            return tone.measure(path)
+
+    def test_tone_post_script(self):
+        levels = {3: 0.3, 1: 0.004}
+        figures = self.run_tone(*self.tone_record(levels, levels, 0))
+        self.assertAlmostEqual(figures["hrr_db"], 20 * math.log10(0.3 / 0.004), delta=0.02)
         self.assertAlmostEqual(figures["p3f0_dbm"], power_dbm(0.3, 100), delta=0.02)
         self.assertEqual(figures["harmonic"], 3)
+        self.assertLess(figures["hrr_drift_db"], 1e-6)
+        self.assertLess(figures["p3f0_drift_db"], 1e-6)
 
-    def test_quiet_post_script_takes_the_strongest(self):
-        time = 15e-9 + np.arange(20001) * STEP
-        outp = 1e-4 * np.sin(2 * math.pi * 30e9 * time)
-        outn = 1e-3 * np.sin(2 * math.pi * 30e9 * time)
+    def test_tone_drift_over_four_nanoseconds(self):
+        # the last 16 periods differ from the 16 ending 4 ns earlier by 5 dB of f0 and 1 dB of 3f0
+        before = {3: 0.3, 5: 0.3 * db(-35)}
+        after = {3: 0.3 * db(-1), 5: 0.3 * db(-41)}
+        time, signals = self.tone_record(before, after, STEP * PERIOD * 60)
+        figures = self.run_tone(time, signals)
+        self.assertAlmostEqual(figures["hrr_drift_db"], 5.0, delta=0.02)
+        self.assertAlmostEqual(figures["p3f0_drift_db"], 1.0, delta=0.02)
+        self.assertAlmostEqual(figures["hrr_db"], 40.0, delta=0.02)
+
+    def test_tone_operating_point(self):
+        time, signals = self.tone_record({3: 0.3}, {3: 0.3}, 0,
+                                         vb1=lambda t, p: 1.2 + 0 * t,
+                                         vb2=lambda t, p: 0.95 + 0 * t,
+                                         d1p=lambda t, p: 1.45 + 0.375 * np.cos(p) + 0.02 * np.cos(2 * p),
+                                         d1n=lambda t, p: 1.45 - 0.375 * np.cos(p) + 0.02 * np.cos(2 * p),
+                                         b3=lambda t, p: 1.2 + 0.003 * np.cos(2 * p))
+        figures = self.run_tone(time, signals)
+        self.assertAlmostEqual(figures["vos_mv"], 250.0, delta=1e-6)
+        self.assertAlmostEqual(figures["a_d1_v"], 0.75, delta=1e-6)
+        self.assertAlmostEqual(figures["cm2_d1_mv"], 20.0, delta=1e-6)
+        self.assertAlmostEqual(figures["vos_ripple_mv"], 1.5, delta=1e-6)
+
+    def test_tone_device_voltages_in_either_order(self):
+        def record(input_level, output_level):
+            return self.tone_record({3: 0.3}, {3: 0.3}, 0,
+                                    d1p=lambda t, p: input_level + 0.4 * np.cos(p),
+                                    d1n=lambda t, p: input_level - 0.4 * np.cos(p),
+                                    outp=lambda t, p: output_level + 0.15 * np.cos(3 * p),
+                                    outn=lambda t, p: output_level - 0.15 * np.cos(3 * p),
+                                    input_tail=lambda t, p: 0.2 + 0 * t,
+                                    sink_emitter=lambda t, p: 0.05 + 0 * t,
+                                    sink_base=lambda t, p: 0.7 + 0 * t,
+                                    output_tail=lambda t, p: 0.3 + 0 * t)
+        first = self.run_tone(*record(1.5, 1.45))
+        second = self.run_tone(*record(1.35, 1.6))
+        self.assertAlmostEqual(first["vce_avg_input_v"], 1.3, delta=1e-6)
+        self.assertAlmostEqual(first["vce_peak_input_v"], 1.7, delta=1e-4)
+        self.assertAlmostEqual(first["vce_avg_max_v"], 1.3, delta=1e-6)
+        self.assertAlmostEqual(second["vce_avg_max_v"], 1.3, delta=1e-6)
+        self.assertAlmostEqual(first["vce_peak_max_v"], 1.7, delta=1e-4)
+        self.assertAlmostEqual(second["vce_peak_output_v"], 1.45, delta=1e-4)
+        self.assertAlmostEqual(second["vce_peak_max_v"], 1.55, delta=1e-4)
+        self.assertAlmostEqual(first["vce_min_sink_v"], 0.15, delta=1e-6)
+        self.assertAlmostEqual(first["vbc_max_sink_v"], 0.5, delta=1e-6)
+
+    def test_tone_missing_column_fails(self):
+        time, signals = self.tone_record({3: 0.3}, {3: 0.3}, 0)
+        with self.assertRaisesRegex(MeasurementError, "no column b4"):
+            self.run_tone(time, signals, [name for name in tone.COLUMNS if name != "b4"])
+
+    def test_tone_record_too_short_for_drift(self):
+        time, signals = self.tone_record({3: 0.3}, {3: 0.3}, 0, count=PERIOD * 60)
+        with self.assertRaisesRegex(MeasurementError, "periods"):
+            self.run_tone(time, signals)
+
+    def quiet_record(self, differential_db_per_ns=20.0, stop=15e-9):
+        time = np.arange(0, stop + STEP / 2, STEP)
+        ring = 2 * math.pi * 37.5e9
+
+        def kick(at, amplitude, db_per_ns):
+            later = np.clip(time - at, 0, None)
+            decay = 10 ** (-db_per_ns * later * 1e9 / 20)
+            return np.where(time >= at, amplitude * decay * np.sin(ring * later), 0.0)
+
+        differential = kick(1e-9, 2e-3, differential_db_per_ns)
+        supply = np.where(time >= 3.01e-9, 5e-3, 0.0) + kick(3.01e-9, 1e-3, 40.0)
+        tail = np.where(time >= 10e-9, 1, 0)
+        outp = differential / 2 + supply + tail * 1e-4 * np.sin(2 * math.pi * 30e9 * time)
+        outn = -differential / 2 + supply + tail * 1e-3 * np.sin(2 * math.pi * 30e9 * time)
+        return time, outp, outn
+
+    def run_quiet(self, time, outp, outn):
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "quiet.txt"
             write_columns(path, ["time", "outp", "outn"], [time, outp, outn])
-            figures = quiet.measure(path)
+            return quiet.measure(path)
+
+    def test_quiet_post_script_takes_the_strongest(self):
+        figures = self.run_quiet(*self.quiet_record())
         self.assertAlmostEqual(figures["p_outn_dbm"], -50.0, delta=0.1)
         self.assertAlmostEqual(figures["p_diff_dbm"], power_dbm(0.9e-3, 100), delta=0.1)
         self.assertEqual(figures["p_out_dbm"], figures["p_outn_dbm"])
         self.assertGreater(figures["p_out_dbm"], figures["p_diff_dbm"])
 
-    def test_quiet_window_must_be_covered(self):
-        time = 16e-9 + np.arange(10000) * STEP
-        with tempfile.TemporaryDirectory() as folder:
-            path = pathlib.Path(folder) / "quiet.txt"
-            write_columns(path, ["time", "outp", "outn"], [time, 0 * time, 0 * time])
-            with self.assertRaisesRegex(MeasurementError, "not the window"):
-                quiet.measure(path)
+    def test_quiet_kicks_and_ring_downs(self):
+        figures = self.run_quiet(*self.quiet_record())
+        self.assertAlmostEqual(figures["kick_differential_mv"], 2.0, delta=0.05)
+        self.assertAlmostEqual(figures["decay_differential_db_per_ns"], 20.0, delta=0.5)
+        self.assertAlmostEqual(figures["kick_supply_mv"], 5.0, delta=0.05)
+        self.assertAlmostEqual(figures["decay_supply_db_per_ns"], 40.0, delta=1.0)
+
+    def test_quiet_growing_mode_reads_negative(self):
+        figures = self.run_quiet(*self.quiet_record(differential_db_per_ns=-3.0))
+        self.assertAlmostEqual(figures["decay_differential_db_per_ns"], -3.0, delta=0.5)
+
+    def test_quiet_record_must_be_covered(self):
+        with self.assertRaisesRegex(MeasurementError, "the record spans"):
+            self.run_quiet(*self.quiet_record(stop=12e-9))
 
 
 class Settling(unittest.TestCase):
@@ -158,14 +250,14 @@ class Settling(unittest.TestCase):
 
     def test_output_turning_on(self):
         time, output, _ = self.wake_record(7e-9)
-        settling, _ = wake_time(time, output, 2e-9, F0)
+        settling, _, _ = wake_time(time, output, 2e-9, F0)
         # the last window short by more than 1 dB ends 7.13 periods after the turn-on
         self.assertGreaterEqual(settling, 5e-9 + 6.5 / F0)
         self.assertLessEqual(settling, 5e-9 + 8.01 / F0)
 
     def test_leakage_holds_the_output_unsettled(self):
         time, output, _ = self.wake_record(3e-9, clean_from=12e-9)
-        settling, last = wake_time(time, output, 2e-9, F0)
+        settling, last, _ = wake_time(time, output, 2e-9, F0)
         self.assertGreater(last["hrr_db"], 40)
         self.assertGreaterEqual(settling, 10e-9)
         self.assertLessEqual(settling, 10e-9 + 8.01 / F0)
