@@ -44,6 +44,14 @@ layout:
 		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
 	done
 
+# the crossings of the specification's ranges, once, outside CI
+crossings: layout
+	@mkdir -p build
+	$(SIGNOFF) sim crossings/addit_crossings.toml tone --corner fast_hot_low,slow_fast_passives,fast_slow_passives,tt_half_beta \
+		--samples 0 --at pin_dbm=0 --at fin_ghz=12.5 --out build/sim/crossings-tone | tee build/crossings.log
+	$(SIGNOFF) sim crossings/addit_crossings.toml input_block core_block detector_block output_block \
+		--corner fast_hot_low,slow_fast_passives,fast_slow_passives --out build/sim/crossings-blocks | tee -a build/crossings.log
+
 model-sweep datasheet:
 	@echo "make $@ is not built yet; it stands in signoff/pending" >&2; exit 1
 

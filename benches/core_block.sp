@@ -1,11 +1,12 @@
 ADDIT core block testbench
 .include spice/addit.spice
 .include spice/addit_input.spice
-.include spice/addit_detector.spice
+* the drawn detector, extracted by make layout, so that Vos is the macro's own
+.include build/extracted/addit_detector.spice
 .include spice/addit_output.spice
 .include benches/fixture.inc
 
-.param pin_dbm=0 fin_ghz=12.5 tone_ns=16 dvos_mv=0
+.param pin_dbm=0 fin_ghz=12.5 tone_ns=20 dvos_mv=0
 .csparam fin_ghz={fin_ghz}
 .csparam tone_ns={tone_ns}
 
@@ -72,7 +73,14 @@ let floor_real = real_c3[0] + shift * slope_real
 let floor_imag = imag_c3[0] + shift * slope_imag
 let floor = sqrt(floor_real^2 + floor_imag^2)
 let c3_f0_mv = 1e3 * sqrt(real_c3[0]^2 + imag_c3[0]^2)
-let c3_f0_deg = 180 / pi * atan(imag_c3[0] / real_c3[0]) + 180 * (real_c3[0] < 0) * (1 - 2 * (imag_c3[0] < 0))
+let c3_f0_deg = 180 / pi * atan(imag_c3[0] / real_c3[0])
+if real_c3[0] < 0
+  if imag_c3[0] < 0
+    let c3_f0_deg = c3_f0_deg - 180
+  else
+    let c3_f0_deg = c3_f0_deg + 180
+  end
+end
 let c3_f3_mv = 1e3 * third_c3[0]
 let vos_mv = 1e3 * vos[0]
 let a_d1_v = drive[0]

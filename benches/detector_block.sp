@@ -1,7 +1,8 @@
 ADDIT detector block testbench
 .include spice/addit.spice
 .include spice/addit_input.spice
-.include spice/addit_core.spice
+* the drawn core, extracted by make layout
+.include build/extracted/addit_core.spice
 .include spice/addit_output.spice
 .include benches/fixture.inc
 

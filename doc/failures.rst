@@ -38,6 +38,20 @@ Core bias resistors loaded the f0 tank
 Input block
 -----------
 
+Common-mode resonance at D1 near 2f0
+   With two separate f0 inductors, the common mode at D1 saw each inductor with about 85 fF and
+   resonated near 24 GHz. The input pair's tail ripple drove it, so D1 carried 143 mV of 2f0
+   common mode at tt and 320 mV at fast and +5 dBm, Vos swung by 26 to 51 mV at 2f0, and 5f0
+   limited HRR to 19.1 dB at fast and +5 dBm. One coupled, centre-tapped inductor with a coupling
+   of 0.8 keeps the differential inductance and leaves each side only 58 pH in common mode, and a
+   4 ohm resistor at the tap damps what is left. The 2f0 common mode fell to 8 to 19 mV and HRR at
+   fast and +5 dBm rose to 37.8 dB on the schematic.
+
+Input sinks quasi-saturated
+   The input tail sinks sat at 0.15 V of VCE with their base 0.63 V above their collector, so each
+   sink's current swung with the tail node at 2f0. The level-shift resistor was lengthened by half,
+   which lifts the pair's bases and the tail by about 0.1 V.
+
 Minimum of two values in ngspice
    ``vecmin(a, b)`` in a control section builds a complex number from its two arguments and does
    not return the smaller value, so the first headroom figures were wrong. The bench writes the
@@ -77,6 +91,23 @@ A too large at +5 dBm
 Detector and bias
 -----------------
 
+Slow tail of Vos
+   In a 24 ns tone record at tt and 0 dBm, Vos crept from 245.0 mV at 8 ns to 249.3 mV at 24 ns
+   with a time constant of about 3 ns, and HRR fell from 36.6 to 35.2 dB, so every tone run needed
+   20 ns or more to settle. The same record with self-heating switched off in every HBT (selft = 0)
+   showed the same tail, 249.8 to 253.8 mV, so heating was not its cause. The VB1 and VB2 lines
+   are loaded by the core's base networks, 2.5 kohm into 400 fF coupling capacitors, and they were
+   driven from R1 or R2 plus the output filter, about 2.3 kohm. That pole set the tail. R1, R2 and
+   RE were halved and the follower and replica currents doubled, which keeps the gain of Vos
+   against A. Vos then settled within 0.3 mV by 10 ns and HRR within 0.05 dB from 12 to 24 ns.
+
+Detector gain lost to wiring
+   With the drawn detector extracted, Vos at tt and 0 dBm fell from 245 to 214 mV and HRR to
+   28.8 dB, with f0 the worst spur. The wiring on the follower bases adds about 18 fF to each base
+   node, beside the 40 fF capacitors that divide the drive, so the followers saw 0.41 of D1 instead
+   of 0.5. The lower divider capacitors were reduced from 5.2 to 4.3 um square and R1 raised to
+   restore the gain and the offset.
+
 Slow wake-up of the bias distribution
    The first wake bench settled at 28 ns at tt. The internal enable inverter (2 um PMOS) needed
    5 ns to open about 100 um of switch gates, 100 uA needed 8 ns to pull down 630 um of PMOS
@@ -104,6 +135,12 @@ Ripple read with settling
 
 Output block
 ------------
+
+Interstage tank detuned by the drawn core
+   The extracted core adds about 16 fF to each of C3P and C3N, against the 8 fF wire load that the
+   schematic had assumed, so the interstage tank tuned low. P3f0 fell by 2.3 dB at tt and 4.6 dB
+   at slow against the schematic. The trimming capacitor across C3 was cut from 2.6 to 1.6 um
+   square.
 
 Common-mode tank near 6f0
    With the tuning capacitor across OUTP and OUTN, LOUT and about 40 fF to ground formed a

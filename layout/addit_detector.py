@@ -44,14 +44,14 @@ SIZES = {
     "xrep": ("rppd", 1, 3.72),
     "xren": ("rppd", 1, 3.72),
     "xr2": ("rppd", 1, 3.46),
-    "xr1": ("rppd", 1, 2.79),
+    "xr1": ("rppd", 1, 3.08),
     "xrf2": ("rppd", 1, 1.9),
     "xrf1": ("rppd", 1, 1.9),
     "xcbias": ("cmim", 7),
     "xcsp": ("cmim", 5.2),
     "xcsn": ("cmim", 5.2),
-    "xctp": ("cmim", 5.2),
-    "xctn": ("cmim", 5.2),
+    "xctp": ("cmim", 4.3),
+    "xctn": ("cmim", 4.3),
     "xctr": ("cmim", 7.4),
     "xchp": ("cmim", 14),
     "xchn": ("cmim", 14),
@@ -328,11 +328,11 @@ PLACE = [
     # capacitors, mirror pairs about x = 0
     ("xcsp", -36.2, 74.0, "R0"), ("xctp", -28.3, 74.0, "R0"), ("xchp", -20.4, 74.0, "R0"),
     ("xctr", -3.7, 74.0, "R0"),
-    ("xchn", 6.4, 74.0, "R0"), ("xctn", 23.1, 74.0, "R0"), ("xcsn", 31.0, 74.0, "R0"),
+    ("xchn", 6.4, 74.0, "R0"), ("xctn", 24.0, 74.0, "R0"), ("xcsn", 31.0, 74.0, "R0"),
     ("xcf2", -31.4, 93.0, "R0"), ("xc2", -19.2, 93.0, "R0"), ("xc1", -5.5, 93.0, "R0"),
     ("xcf1", 12.2, 93.0, "R0"), ("xcbias", 24.4, 93.0, "R0"),
 ]
-CAP_SHIFT = {"xchn": 3.5, "xctn": 1.3, "xcsp": -0.5, "xcsn": 0.5}
+CAP_SHIFT = {"xchn": 3.5, "xctn": 0.85, "xcsp": -0.5, "xcsn": 0.5}
 
 # metal4 trunks of each net, with the x of the metal3 riser that joins them
 # every pin climbs a via stack to metal3 and runs straight up or down to its nearest trunk

@@ -10,8 +10,8 @@ xrtermn2 TAPN VSS VSS rppd w=10u l=0.788u b=0
 * coupling and base bias
 xccp TAPP BASEP cap_cmim w=14u l=14u
 xccn TAPN BASEN cap_cmim w=14u l=14u
-xrbiasp IBIN BASEP VSS rppd w=0.5u l=7.4u b=0
-xrbiasn IBIN BASEN VSS rppd w=0.5u l=7.4u b=0
+xrbiasp IBIN BASEP VSS rppd w=0.5u l=2u b=0
+xrbiasn IBIN BASEN VSS rppd w=0.5u l=2u b=0
 
 * pair
 * nx = 4 at 2.2 mA each (fT about 250 GHz at 27 C, sizing/npn13g2_gm_ic_ft.csv) keeps vbe 15 mV below nx = 2, which the sink headroom needs
@@ -33,6 +33,7 @@ xqsink8 TAIL MIRROR SINKE8 VSS npn13G2 Nx=4
 xqsink9 TAIL MIRROR SINKE9 VSS npn13G2 Nx=4
 xqsink10 TAIL MIRROR SINKE10 VSS npn13G2 Nx=4
 xqsink11 TAIL MIRROR SINKE11 VSS npn13G2 Nx=4
+xqsink12 TAIL MIRROR SINKE12 VSS npn13G2 Nx=4
 xresink1 SINKE1 VSS VSS rppd w=4u l=0.5u b=0
 xresink2 SINKE2 VSS VSS rppd w=4u l=0.5u b=0
 xresink3 SINKE3 VSS VSS rppd w=4u l=0.5u b=0
@@ -44,11 +45,12 @@ xresink8 SINKE8 VSS VSS rppd w=4u l=0.5u b=0
 xresink9 SINKE9 VSS VSS rppd w=4u l=0.5u b=0
 xresink10 SINKE10 VSS VSS rppd w=4u l=0.5u b=0
 xresink11 SINKE11 VSS VSS rppd w=4u l=0.5u b=0
+xresink12 SINKE12 VSS VSS rppd w=4u l=0.5u b=0
 
 * reference
 * the drop across the shift resistor sets the sink vce (about 0.25 V at slow), and the pair vbc rises with it one for one
 * 200 uA in an Nx=2 reference charges the bias network twice as fast at wake-up as 100 uA in Nx=1, at the same density
-xrshift IBIN MIRROR VSS rppd w=1u l=4.93u b=0
+xrshift IBIN MIRROR VSS rppd w=1u l=7.4u b=0
 xqref MIRROR MIRROR REFE VSS npn13G2 Nx=2
 xreref REFE VSS VSS rppd w=2u l=0.58u b=0
 xcmirror MIRROR VSS cap_cmim w=8u l=8u

@@ -5,7 +5,7 @@
 xccp C3P BP cap_cmim w=7.1u l=7.1u
 xccn C3N BN cap_cmim w=7.1u l=7.1u
 * trims the driven c3 tank onto 37.5 GHz with lmid of 240 pH
-xcmid C3P C3N cap_cmim w=2.6u l=2.6u
+xcmid C3P C3N cap_cmim w=2.0u l=2.0u
 
 * base bias
 * 2.2 kohm, well above the base impedance at 3f0, drops about 20 mV of base current
@@ -19,7 +19,7 @@ xq1b OUTP BP TAIL VSS npn13G2 Nx=2
 xq2a OUTN BN TAIL VSS npn13G2 Nx=2
 xq2b OUTN BN TAIL VSS npn13G2 Nx=2
 * 30 ohm at 0.25 V, 10 mA with drive, wide for the current
-xrtail TAIL VSS VSS rppd w=30u l=3.2u b=0
+xrtail TAIL VSS VSS rppd w=30u l=2.85u b=0
 
 * output tuning
 * 133 fF a side to VSS rather than across, so the common mode is also tuned and the 6f0 tail ripple is shunted

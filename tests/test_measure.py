@@ -5,7 +5,7 @@ import unittest
 
 import numpy as np
 
-from measure import quiet, tone, wake
+from measure import detector, quiet, tone, wake
 from measure.settle import node_settling, wake_time
 from measure.spectrum import analyse, power_dbm, strongest_line
 from measure.waveform import MeasurementError, read_wrdata, whole_periods
@@ -236,6 +236,42 @@ class Files(unittest.TestCase):
     def test_quiet_record_must_be_covered(self):
         with self.assertRaisesRegex(MeasurementError, "the record spans"):
             self.run_quiet(*self.quiet_record(stop=12e-9))
+
+
+class Detector(unittest.TestCase):
+    def record(self, tau=1e-9, stop=14e-9, names=("d1p", "d1n", "vb1", "vb2", "f0")):
+        time = np.arange(0, stop, STEP)
+        phase = 2 * math.pi * F0 * time
+        later = np.clip(time - 6e-9, 0, None)
+        amplitude = np.where(time < 6e-9, 0.6, 0.9)
+        vos = np.where(time < 6e-9, 0.15, 0.25 - 0.1 * np.exp(-later / tau))
+        signals = {"d1p": 1.4 + amplitude / 2 * np.cos(phase), "d1n": 1.4 - amplitude / 2 * np.cos(phase),
+                   "vb1": 1.2 + 0 * time, "vb2": 1.2 - vos, "f0": np.full(len(time), F0)}
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "detector.txt"
+            write_columns(path, ["time"] + list(names), [time] + [signals[name] for name in names])
+            return detector.measure(path)
+
+    def test_step_of_the_drive(self):
+        figures = self.record()
+        self.assertAlmostEqual(figures["vos_low_mv"], 150.0, delta=1e-6)
+        self.assertAlmostEqual(figures["vos_high_mv"], 250.0, delta=0.1)
+        self.assertAlmostEqual(figures["a_low_v"], 0.6, delta=1e-6)
+        self.assertAlmostEqual(figures["a_high_v"], 0.9, delta=1e-6)
+        self.assertAlmostEqual(figures["vos_slope_mv_per_v"], 100 / 0.3, delta=0.5)
+        # 100 mV falls to 1 mV after ln(100) time constants, read to a period of f0
+        self.assertAlmostEqual(figures["vos_settle_ns"], math.log(100), delta=0.1)
+
+    def test_slower_detector_settles_later(self):
+        self.assertAlmostEqual(self.record(tau=0.5e-9)["vos_settle_ns"], 0.5 * math.log(100), delta=0.1)
+
+    def test_unsettled_record_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "has not settled"):
+            self.record(tau=4e-9)
+
+    def test_missing_column_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "no column vb2"):
+            self.record(names=("d1p", "d1n", "vb1", "f0"))
 
 
 class Settling(unittest.TestCase):

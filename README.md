@@ -59,11 +59,14 @@ Two commands set up and check everything, from a clone with the tools below on t
 | `make sim CORNER=slow` | runs the whole tripler at transistor level in ngspice at one corner (tt, slow or fast; default tt) and prints one line, such as `HRR 36.6 dB (schematic) P3f0 -3.2 dBm` |
 | `make check` | runs the unit tests of the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending; it fails when a run ends in SIGNOFF FAIL or SIGNOFF ERROR |
 
-Other targets: `make wake` prints the wake-up settling time at a corner, `make blocks` runs the
-four block testbenches at every corner (signoff run skips them where no row names their figures),
-`make sizing` regenerates the npn13G2 gm/IC and fT tables in sizing/, and `make results` rewrites
-the table above from the last `signoff run`. `make layout`, `make model-sweep` and `make datasheet` are not built yet and
-stop with an error that says so.
+Other targets: `make wake` prints the wake-up settling time at a corner, `make layout` draws
+addit_core and addit_detector with their gdstk scripts into build/layout and extracts both,
+`make blocks` runs the four block testbenches at every corner (signoff run skips those that no
+row names), `make crossings` runs the block testbenches and a tone at the crossings of the
+specification's ranges that its corners leave out (outside CI; the figures are in
+doc/crossings.rst), `make sizing` regenerates the npn13G2 gm/IC and fT tables in sizing/, and
+`make results` rewrites the table above from the last `signoff run`. `make model-sweep` and
+`make datasheet` are not built yet and stop with an error that says so.
 
 ## Ports
 
