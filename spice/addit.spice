@@ -30,7 +30,7 @@ xnetwork VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB OUTP OUTN IBIN IBC IBO ENB a
 * f0 tank at d1
 * the coupled, centre-tapped inductor keeps 1.04 nH across d1 but only 29 pH to the tap in common
 * mode, which moves the common-mode resonance from near 2f0 to about 70 GHz; 4 ohm at the tap damps it
-xlin D1P D1N LINTAP addit_inductor_tapped l=0.289n k=0.8 fq=12.5e9
+xlin D1P D1N LINTAP addit_inductor_tapped l=0.262n k=0.8 fq=12.5e9
 xrlintap VDD LINTAP VSS rppd w=40u l=0.4u b=0
 
 * series traps across d1
@@ -43,11 +43,17 @@ xctrap5 trap5 D1N cap_cmim w=3.1e-6 l=3.1e-6
 * 2f0 tail inductor
 xltail TAIL TAILB addit_inductor l=0.6n fq=25e9
 
-* 3f0 tanks
-xlmidp VDD C3P addit_inductor l=0.24n fq=37.5e9
-xlmidn VDD C3N addit_inductor l=0.24n fq=37.5e9
-xloutp VDD OUTP addit_inductor l=0.11n fq=37.5e9
-xloutn VDD OUTN addit_inductor l=0.11n fq=37.5e9
+* series 5f0 trap across the output, counted in the 3f0 tuning
+* below resonance it looks like 25 fF across the output at 3f0, so the output capacitors are smaller
+xltrapout OUTP trapout addit_inductor l=0.4n fq=62.5e9
+xctrapout trapout OUTN cap_cmim w=3.2u l=3.2u
+
+* 3f0 tanks, tuned a few percent above 37.5 GHz at tt because the slow corner's upper band edge is
+* the hardest case for output power
+xlmidp VDD C3P addit_inductor l=0.215n fq=37.5e9
+xlmidn VDD C3N addit_inductor l=0.215n fq=37.5e9
+xloutp VDD OUTP addit_inductor l=0.105n fq=37.5e9
+xloutn VDD OUTN addit_inductor l=0.105n fq=37.5e9
 
 * wire loads between blocks
 xwd1p D1P VSS cparasitic c=10f

@@ -10,6 +10,7 @@ xrtermn2 TAPN VSS VSS rppd w=10u l=0.788u b=0
 * coupling and base bias
 xccp TAPP BASEP cap_cmim w=14u l=14u
 xccn TAPN BASEN cap_cmim w=14u l=14u
+* about 1 kohm, so the pair's bases see a low DC impedance where their collectors swing to 1.6 V
 xrbiasp IBIN BASEP VSS rppd w=0.5u l=2u b=0
 xrbiasn IBIN BASEN VSS rppd w=0.5u l=2u b=0
 
@@ -19,8 +20,8 @@ xq1 D1P BASEP TAIL VSS npn13G2 Nx=4
 xq2 D1N BASEN TAIL VSS npn13G2 Nx=4
 
 * tail sink
-* eleven nx = 4 sinks at 0.4 mA run at the reference's current per emitter, so the 1:22 ratio holds over temperature
-* 4.4 mA rather than 2 mA, because the core and detector load d1 to about 180 ohm differential and the
+* twelve nx = 4 sinks at 0.4 mA run at the reference's current per emitter, so the 1:24 ratio holds over temperature
+* 4.8 mA rather than 2 mA, because the core and detector load d1 to about 180 ohm differential and the
 * core's third harmonic falls steeply below A = 0.6 V
 xqsink1 TAIL MIRROR SINKE1 VSS npn13G2 Nx=4
 xqsink2 TAIL MIRROR SINKE2 VSS npn13G2 Nx=4
@@ -48,7 +49,8 @@ xresink11 SINKE11 VSS VSS rppd w=4u l=0.5u b=0
 xresink12 SINKE12 VSS VSS rppd w=4u l=0.5u b=0
 
 * reference
-* the drop across the shift resistor sets the sink vce (about 0.25 V at slow), and the pair vbc rises with it one for one
+* the drop across the shift resistor sets the sink vce (0.28 V at the bottom of the 2f0 swing), and the pair vbc
+* rises with it one for one
 * 200 uA in an Nx=2 reference charges the bias network twice as fast at wake-up as 100 uA in Nx=1, at the same density
 xrshift IBIN MIRROR VSS rppd w=1u l=7.4u b=0
 xqref MIRROR MIRROR REFE VSS npn13G2 Nx=2

@@ -18,13 +18,13 @@ xq1a OUTP BP TAIL VSS npn13G2 Nx=2
 xq1b OUTP BP TAIL VSS npn13G2 Nx=2
 xq2a OUTN BN TAIL VSS npn13G2 Nx=2
 xq2b OUTN BN TAIL VSS npn13G2 Nx=2
-* 30 ohm at 0.25 V, 10 mA with drive, wide for the current
-xrtail TAIL VSS VSS rppd w=30u l=2.85u b=0
+* about 22 ohm at 0.25 V, 12 mA with drive, wide for the current
+xrtail TAIL VSS VSS rppd w=30u l=2.4u b=0
 
 * output tuning
-* 133 fF a side to VSS rather than across, so the common mode is also tuned and the 6f0 tail ripple is shunted
-xcoutp OUTP VSS cap_cmim w=9.4u l=9.4u
-xcoutn OUTN VSS cap_cmim w=9.4u l=9.4u
+* 87 fF a side to VSS rather than across, so the common mode is also tuned and the 6f0 tail ripple is shunted
+xcoutp OUTP VSS cap_cmim w=7.6u l=7.6u
+xcoutn OUTN VSS cap_cmim w=7.6u l=7.6u
 
 * replica bias
 * nx=1 at 80 uA, the pair's base current taken from ibo
