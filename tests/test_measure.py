@@ -311,6 +311,18 @@ class Settling(unittest.TestCase):
         self.assertLessEqual(figures["t_wake_ns"], 5 + 8.01 / F0 * 1e9)
         self.assertGreaterEqual(figures["t_wake_ns"], 5 + 6.5 / F0 * 1e9)
 
+    def test_drift_between_the_last_two_windows(self):
+        count = PERIOD * 300
+        time = np.arange(count) * STEP
+        phase = 2 * math.pi * F0 * time
+        late = time >= time[count - 8 * PERIOD]
+        third = np.where(late, 0.2 * db(0.5), 0.2)
+        leak = np.where(late, 0.2 * db(-45), 0.2 * db(-40))
+        output = np.where(time >= 3e-9, third * np.cos(3 * phase) + leak * np.cos(phase), 0.0)
+        _, _, change = wake_time(time, output, 2e-9, F0)
+        self.assertAlmostEqual(change["level_db"], 0.5, delta=0.01)
+        self.assertAlmostEqual(change["hrr_db"], 5.5, delta=0.01)
+
     def test_too_short_after_enable(self):
         time, output, _ = self.wake_record(3e-9, count=PERIOD * 9)
         with self.assertRaisesRegex(MeasurementError, "fewer than two windows"):
