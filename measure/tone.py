@@ -46,6 +46,8 @@ def operating_point(signals):
         "vos_ripple_mv": line((s["b3"] + s["b4"] - s["b1"] - s["b2"]) / 2, 2) * 1e3,
     }
     drive = phasor(s["d1p"] - s["d1n"], 1)
+    if abs(drive) == 0:
+        raise MeasurementError("there is no drive at D1")
     residue = phasor(s["c3p"] - s["c3n"], 1) * np.conj(drive) / abs(drive)
     figures["c3_f0_mv"] = abs(residue) * 1e3
     figures["c3_f0_deg"] = float(np.degrees(np.angle(residue)))

@@ -117,7 +117,8 @@ class Files(unittest.TestCase):
         after = sum(a * np.cos(k * phase) for k, a in levels_after.items())
         output = np.where(time < switch, before, after)
         signals = {name: np.full(count, 1.0) for name in tone.COLUMNS}
-        signals.update(outp=output / 2, outn=-output / 2, f0=np.full(count, F0))
+        signals.update(outp=output / 2, outn=-output / 2, f0=np.full(count, F0),
+                       d1p=1.4 + 0.3 * np.cos(phase), d1n=1.4 - 0.3 * np.cos(phase))
         signals.update({name: make(time, phase) for name, make in columns.items()})
         return time, signals
 
@@ -187,6 +188,12 @@ class Files(unittest.TestCase):
         time, signals = self.tone_record({3: 0.3}, {3: 0.3}, 0)
         with self.assertRaisesRegex(MeasurementError, "no column b4"):
             self.run_tone(time, signals, [name for name in tone.COLUMNS if name != "b4"])
+
+    def test_tone_without_drive_fails(self):
+        time, signals = self.tone_record({3: 0.3}, {3: 0.3}, 0, d1p=lambda t, p: 1.4 + 0 * t,
+                                         d1n=lambda t, p: 1.4 + 0 * t)
+        with self.assertRaisesRegex(MeasurementError, "no drive"):
+            self.run_tone(time, signals)
 
     def test_tone_record_too_short_for_drift(self):
         time, signals = self.tone_record({3: 0.3}, {3: 0.3}, 0, count=PERIOD * 60)
