@@ -7,7 +7,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 DRAWN := addit_core addit_detector
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim wake sizing test check results blocks layout crossings model-sweep datasheet clean
+.PHONY: sim wake sizing test check results blocks layout pictures crossings model-sweep datasheet clean
 
 # a missed row makes signoff sim exit non-zero; the summary still fails if a figure is missing
 sim:
@@ -43,6 +43,10 @@ layout:
 		$(LAYOUT_PYTHON) layout/$$cell.py build/layout/$$cell.gds || exit 1; \
 		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
 	done
+
+# the committed layout pictures in doc/
+pictures:
+	@for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/layout/$$cell.gds --png || exit 1; done
 
 # the crossings of the specification's ranges, once, outside CI
 crossings: layout

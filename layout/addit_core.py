@@ -382,14 +382,16 @@ def picture(gds, png):
 
 def main():
     start = time.time()
-    output = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/layout", CELL + ".gds")
+    args = [arg for arg in sys.argv[1:] if not arg.startswith("--")]
+    output = args[0] if args else os.path.join(ROOT, "build/layout", CELL + ".gds")
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     cells = kit_cells(os.path.join(ROOT, "build/layout/tmp"))
     top = build(cells)
     library = gdstk.Library()
     library.add(top, *top.dependencies(True))
     library.write_gds(output)
-    picture(output, os.path.join(ROOT, "doc", CELL + "_layout.png"))
+    if "--png" in sys.argv:
+        picture(output, os.path.join(ROOT, "doc", CELL + "_layout.png"))
     print(f"{output}: {top.bounding_box()} in {time.time() - start:.1f} s")
 
 

@@ -85,21 +85,25 @@ doc/crossings.rst), `make sizing` regenerates the npn13G2 gm/IC and fT tables in
 | ngspice 45 with the kit's OSDI models | every simulation |
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | device models |
 | Python 3 with NumPy | measurements, sizing tables, results table |
+| gdstk and KLayout's Python module (with the kit's PCells) | the layout scripts in layout/ |
 | GNU make | the commands above |
 | `signoff` | the project's sign-off command; it runs every bench at the specification's corners and holds each figure to its row |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in signoff/pending with its reason.
 
-## Pending
+## Layout
 
-The transistor-level schematic of all four blocks is built and triples at every corner. Three
-binding rows are still missed on the schematic: HRR at +5 dBm, output power at the upper band edge
-at slow, and wake-up at slow and fast. The
-drawn core (addit_core and addit_detector) with its extraction and its configurations of kind
-analog, the Verilog-A model with its bench, the planted faults, the datasheet and the targets
-`make layout`, `make model-sweep` and `make datasheet` are not built yet. Rows not met yet stand
-in signoff/pending with their measured figures; CI prints that list after every run.
+The drawn core is addit_core and addit_detector, each drawn by one gdstk script in layout/ from the
+kit's npn13G2, MOS, resistor and MIM cells. The tripler quad is a common-centroid row with the
+junction neutralizers at its ends, and the detector's followers and replica are interleaved in one
+row. Both cells pass the kit's DRC and LVS in their own configurations, signoff/addit_core.toml
+and signoff/addit_detector.toml, and every bench of signoff/addit.toml simulates their extraction.
+
+![addit_core](doc/addit_core_layout.png)
+![addit_detector](doc/addit_detector_layout.png)
+
+## Pending
 
 ## Documents
 
