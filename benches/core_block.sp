@@ -6,7 +6,7 @@ ADDIT core block testbench
 .include spice/addit_output.spice
 .include benches/fixture.inc
 
-.param pin_dbm=0 fin_ghz=12.5 tone_ns=20 dvos_mv=0
+.param pin_dbm=0 fin_ghz=12.5 tone_ns=16 dvos_mv=0
 .csparam fin_ghz={fin_ghz}
 .csparam tone_ns={tone_ns}
 

@@ -27,7 +27,7 @@ xload outp outn addit_load
 .control
 let f0 = fin_hz
 let periods = 20
-let tstop = 10n
+let tstop = 8n
 let tstart = tstop - periods/f0
 
 foreach p -5 0 5

@@ -104,3 +104,133 @@ Both held for the plan and were checked here by the benches named in the last co
      - The pd bench measures the asleep rail current twice, with the reference off and with it
        live at 100 uA, and prints the larger as i_vdd_ua.
      - pd_current and the project's row pd_current_reference_live (i_vdd_ua_ref100) at fast.
+
+Review of the first circuit
+---------------------------
+
+The first transistor-level circuit (commit 633ac15) was read against its own records at every
+corner, with copies of tone run for 24 ns. The cases below held for that circuit. The last column
+names the check that now covers each case, and the fix column gives the figures of the design as
+it stands, from ``signoff sim`` runs of commit 357fd06 on the extracted core unless the README's
+results table is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - tone read its spectrum over the 16 periods ending at 8 ns while Vos was still 3 to 5 mV
+       from its final value. At fast and 0 dBm HRR read 30.7 dB there and 29.9 dB at 24 ns.
+     - high
+     - tone runs 20 ns and prints hrr_drift_db and p3f0_drift_db, the change against the 16
+       periods ending 4 ns earlier. The slow tail of Vos was removed at its source (Design
+       failures, slow tail of Vos). Drift is 0.01 to 0.25 dB at the three corners.
+     - the project's row tone_settled (at most 0.3 dB at -5, 0 and +5 dBm, every corner)
+   * - 13
+     - wake took its settled reference from the last window of a 30 ns record, and at slow the
+       HRR of that window was still rising (28.7 dB at 28 ns, 31.5 dB at 30 ns).
+     - high
+     - wake prints the change of the 3f0 line and of HRR between its last two separate windows
+       of 8 periods.
+     - the project's row wake_settled (at most 0.1 dB, every corner)
+   * - 14
+     - 5f0 limited HRR, 29.9 dB at fast and 0 dBm and 19.1 dB at fast and +5 dBm.
+     - high
+     - The 2f0 common mode at D1 that made most of it is gone (case 20), and a series 5f0 trap
+       across the output, counted in the 3f0 tuning, takes 5f0 down by about 4 dB more. HRR at
+       0 dBm is 37.1 dB at tt, 34.3 dB at slow and 34.5 dB at fast, and 36.3 dB at fast and
+       +5 dBm.
+     - hrr and hrr_input_range, every corner
+   * - 15
+     - The block benches drove the core and detector from ideal sources into stand-in loads, so
+       the core bench nulled f0 at 220 mV for A = 0.7 V while the macro ran at 249 mV.
+     - medium
+     - The input, core and detector testbenches now hold their block in the macro's own
+       surroundings (the other blocks, the inductors and traps of addit_network, the balun and
+       the load). The core bench moves Vos by a source between the drawn detector and the core;
+       at zero offset it gives 7.57 mV of f0 at C3 at 66.4 degrees against the drive, where tone
+       gives 7.52 mV at 65.0 degrees (tt, commit 8e50d48), and it finds the core's own null from
+       a second run 2 mV higher.
+     - core_block (vos_mv, c3_f0_mv, c3_f0_deg, core_null_mv) against tone (vos_mv, a_d1_v,
+       c3_f0_mv, c3_f0_deg); the row core_f0_floor of signoff/addit_core.toml
+   * - 16
+     - The input pair's VCE peaked at 1.91 V at fast and +5 dBm, against a BVCEO of 1.4 V
+       minimum and 1.6 V typical.
+     - medium
+     - The shift resistor lifts the tail by about 0.1 V and the pair's bases are fed through
+       about 1 kohm instead of 3.9 kohm. The input pair peaks at 1.59 V at fast and +5 dBm, and
+       its average is 1.19 V.
+     - tone prints vce_avg and vce_peak of the input, core and output groups
+   * - 17
+     - quiet raised EN at 1 ns and kicked at 4 ns, before the macro had woken, so the kick reached
+       the output at 1.3 uV.
+     - medium
+     - quiet starts from the operating point with EN high, kicks differentially through the
+       balun at 1 ns and steps the rail by 5 mV through 0.5 ohm at 3 ns, and reads the strongest
+       line from 10 to 15 ns. At tt the kicks reach the output at about 26 mV and 5 mV and ring
+       down at 77 and 14 dB/ns.
+     - stability; quiet prints kick_differential_mv, kick_supply_mv and both decays
+   * - 18
+     - A fault patched into the schematic of a drawn block moves no figure, because the benches
+       simulate its extraction.
+     - high
+     - The circuit fault is planted in addit_input, which stays a schematic, and the layout fault
+       patches the core's layout script and rebuilds it with make layout.
+     - the faults check of signoff/addit.toml and signoff/addit_core.toml
+   * - 19
+     - 37 tone runs of a settled record, the model bench, faults and the drawn blocks add up to
+       about 210 CPU-minutes.
+     - high
+     - The Vos tail is gone, tone uses a 0.5 ps step (within 0.2 dB of 0.25 ps at every corner,
+       Design failures), one quiet run a corner, and the faults aim at pd and LVS.
+     - the closing notes give CPU time per bench
+   * - 20
+     - The common-mode tank at D1 resonated near 2f0, putting 143 to 320 mV of 2f0 common mode
+       on D1 and swinging Vos by 26 to 51 mV at 2f0.
+     - high
+     - One coupled, centre-tapped f0 inductor (k = 0.8) fed through 4 ohm at its tap. D1 carries
+       6.6 to 18.4 mV of 2f0 common mode, 18.4 mV at fast and +5 dBm.
+     - tone prints cm2_d1_mv and vos_ripple_mv
+   * - 21
+     - The input sinks sat at 0.15 V of VCE with VBC at +0.63 V.
+     - medium
+     - The shift resistor is 50% longer. The sinks' VCE stays above 0.28 V at the bottom of the
+       swing at every corner.
+     - tone prints vce_min_sink_v and vbc_max_sink_v
+   * - 22
+     - The 6 fF neutralization capacitors tracked the quad's Cbc only while both moved together,
+       and would lose about 5 dB of the core's f0 null at crossed corners.
+     - medium
+     - Two npn13G2 base-collector junctions of Nx = 4 with the emitter tied to the base, placed at
+       the ends of the quad's common-centroid row. The f0 left at the core's own null on the
+       extracted core is 42.7 dB below 3f0 at C3 at tt.
+     - the row core_f0_floor of signoff/addit_core.toml; the crossing runs
+   * - 23
+     - The bias depended on beta. With half beta the output tail fell from 7.15 to 6.01 mA and
+       P3f0 by 1.5 dB.
+     - medium
+     - Not fixed in the drawn cells. The core's tail mirror keeps its 1:36 ratio, because a beta
+       helper needs two VBE of headroom that 1.425 V does not leave, and the core's base
+       currents still flow through R1 and R2. The crossing run with the forward gain halved
+       records the effect.
+     - the tt_half_beta run of make crossings (Crossings)
+   * - 24
+     - The output pair's bases were fed at DC through 2.2 kohm from a 4.6 kohm node, close to an
+       open base, while VCE peaked at 1.54 V.
+     - medium
+     - Not fixed. The peak is 1.53 V at fast and +5 dBm and 1.42 V at tt, under the 1.6 V
+       typical BVCEO, and the average is 1.35 V at worst. A replica at the pair's own density
+       needs about 1 mA that the bias distribution does not provide.
+     - tone prints vce_peak_output_v
+   * - 25
+     - P3f0 at slow and 0 dBm was 0.17 dB from the specification's -6 dBm at the band centre.
+     - medium
+     - More drive (twelve input sinks), a larger output tail and tanks retuned for the extracted
+       core. P3f0 at slow and 12.5 GHz is -5.6 dBm, and the upper band edge at slow still misses
+       (attempts in doc/attempts/p3f0_band.rst).
+     - p3f0 and p3f0_band
