@@ -31,7 +31,7 @@ xnetwork VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB OUTP OUTN IBIN IBC IBO ENB a
 * the coupled, centre-tapped inductor keeps 1.04 nH across d1 but only 29 pH to the tap in common
 * mode, which moves the common-mode resonance from near 2f0 to about 70 GHz; 4 ohm at the tap damps it
 xlin D1P D1N LINTAP addit_inductor_tapped l=0.262n k=0.8 fq=12.5e9
-xrlintap VDD LINTAP VSS rppd w=40u l=0.4u b=0
+xrlintap VDD LINTAP VSS rppd w=50u l=0.5u b=0
 
 * series traps across d1
 * the 3f0 trap turns inductive above 3f0 and would resonate with d1 near 5f0, so a 5f0 trap follows it

@@ -33,8 +33,8 @@ xqbias bias_mid bias_mid VSS VSS npn13G2 Nx=4
 xcbias bias_top VSS cap_cmim w=7u l=7u
 
 * follower base networks
-xrbp bias_top basep VSS rhigh w=0.5u l=7u b=0
-xrbn bias_top basen VSS rhigh w=0.5u l=7u b=0
+xrbp bias_top basep VSS rhigh w=0.5u l=1.8u b=0
+xrbn bias_top basen VSS rhigh w=0.5u l=1.8u b=0
 xrbr bias_top baser VSS rhigh w=0.5u l=1.8u b=0
 xcsp D1P basep cap_cmim w=5.2u l=5.2u
 xcsn D1N basen cap_cmim w=5.2u l=5.2u
@@ -63,7 +63,7 @@ xren holdn repemit VSS rppd w=1u l=3.72u b=0
 * R1 and R2 are half the first cut's at twice the current, because with the core's base networks
 * on VB1 and VB2 their source resistance set a 3 ns tail on Vos
 xr2 VDD detcol VSS rppd w=1u l=3.46u b=0
-xr1 VDD repcol VSS rppd w=1u l=3.08u b=0
+xr1 VDD repcol VSS rppd w=1u l=3.31u b=0
 xc2 VDD detcol cap_cmim w=11u l=11u
 xc1 VDD repcol cap_cmim w=15u l=15u
 xrf2 detcol VB2 VSS rppd w=1u l=1.9u b=0
