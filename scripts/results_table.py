@@ -56,12 +56,16 @@ def build():
     stamp = datetime.datetime.fromtimestamp(values_path.stat().st_mtime, datetime.timezone.utc)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=RUN,
                             capture_output=True, text=True).stdout.strip() or "unknown"
+    drawn = sorted(path.name.split(".")[0] for path in (RUN / "netlists").glob("*.spice")
+                   if ".schematic." not in path.name)
+    view = "extracted " + " and ".join(cell.removeprefix("addit_") for cell in drawn) if drawn else "schematic"
     lines = [
         f"Figures of `signoff run signoff/addit.toml`, made {stamp:%Y-%m-%d %H:%M} UTC on commit "
         f"{commit} by `make check`. Each is the worst over the row's input levels, band "
-        "edges or mismatch samples at that corner. Every figure comes from the schematic "
-        "transistors; no layout is drawn yet, so rows that name the extracted core are held to "
-        "the schematic for now. A corner that a row does not name reads not held.",
+        "edges or mismatch samples at that corner. The drawn blocks "
+        f"({', '.join(drawn) or 'none'}) are simulated from their extraction and the others from "
+        "their schematics; signoff prints such a mixed run as the schematic. A corner that a row "
+        "does not name reads not held.",
         "",
         "| Row | Limit | tt | slow | fast | Unit | View | Status |",
         "|---|---|---|---|---|---|---|---|",
@@ -77,10 +81,10 @@ def build():
                 cells.append("not held")
             else:
                 cells.append("not run")
-        views = sorted({row["netlist"] for row in mine}) or ["none"]
+        views = [view] if mine else ["none"]
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(spec)} | {' | '.join(cells)} | {spec.get('unit', '')} | "
-                     f"{', '.join(views)} | {status.get(spec['about'], 'not measured')} |")
+                     f"{', '.join(views)} | {status.get(spec['about'], 'not measured').replace(' on the schematic', '')} |")
     return "\n".join(lines)
 
 
