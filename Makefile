@@ -37,11 +37,15 @@ check: test layout
 	exit $$status
 
 # drawn every time, because a few seconds is less than the risk of a stale cell
+# a cell that does not match its schematic leaves no extracted netlist, and signoff run's lvs check
+# then reports it, so a planted layout fault is judged there rather than stopping the build
 layout:
 	@mkdir -p build/layout
 	@for cell in $(DRAWN); do \
 		$(LAYOUT_PYTHON) layout/$$cell.py build/layout/$$cell.gds || exit 1; \
-		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+		rm -f build/extracted/$$cell.spice; \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell || \
+			echo "make layout: $$cell does not extract; signoff run's lvs check reports why" >&2; \
 	done
 
 # the committed layout pictures in doc/

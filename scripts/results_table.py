@@ -2,6 +2,7 @@
 """Rewrites the README's results table from the figures of a `signoff run`."""
 
 import csv
+import json
 import datetime
 import pathlib
 import subprocess
@@ -85,7 +86,29 @@ def build():
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(spec)} | {' | '.join(cells)} | {spec.get('unit', '')} | "
                      f"{', '.join(views)} | {status.get(spec['about'], 'not measured').replace(' on the schematic', '')} |")
-    return "\n".join(lines)
+    return "\n".join(lines + drawn_blocks())
+
+
+def drawn_blocks():
+    """Rows of the drawn blocks' own configurations, with their DRC and LVS verdicts."""
+    lines = ["", "| Block | Row | Limit | tt | slow | fast | Unit | DRC | LVS |", "|---|---|---|---|---|---|---|---|---|"]
+    for cell in ("addit_core", "addit_detector"):
+        run = RUN.parent / cell
+        values, report = run / "spec/values.csv", run / "report.json"
+        if not values.exists() or not report.exists():
+            sys.exit(f"{values} or {report} is missing; run signoff run signoff/{cell}.toml first")
+        checks = json.loads(report.read_text())["checks"]
+        with open(values) as handle:
+            rows = list(csv.DictReader(handle))
+        for spec in tomllib.loads((ROOT / f"signoff/{cell}.toml").read_text()).get("spec", []):
+            cells = []
+            for corner in CORNERS:
+                at_corner = [float(row["value"]) for row in rows
+                             if row["row"] == spec["name"] and row["where"].split()[0] == corner]
+                cells.append(f"{worst(spec, at_corner):.4g}" if at_corner else "not run")
+            lines.append(f"| {cell} | {spec['name']} | {limit_text(spec)} | {' | '.join(cells)} | "
+                         f"{spec.get('unit', '')} | {checks['drc']['status']} | {checks['lvs']['status']} |")
+    return lines
 
 
 def main():
