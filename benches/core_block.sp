@@ -6,7 +6,7 @@ ADDIT core block testbench
 .include spice/addit_output.spice
 .include benches/fixture.inc
 
-.param pin_dbm=0 fin_ghz=12.5 tone_ns=16 dvos_mv=0
+.param pin_dbm=0 fin_ghz=12.5 tone_ns=20 dvos_mv=0
 .csparam fin_ghz={fin_ghz}
 .csparam tone_ns={tone_ns}
 
@@ -39,7 +39,9 @@ let third_c3 = vector(2)
 let vos = vector(2)
 let drive = vector(2)
 
-* f0 at c3 as a phasor against the drive at d1, at the macro's own Vos and 2 mV above it
+* f0 at c3 as a phasor against the drive at d1, at the macro's own Vos and 2 mV above it,
+* with the tone bench's record and integration
+option method=trap
 let k = 0
 while k < 2
   let step_mv = offsets[k]

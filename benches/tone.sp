@@ -2,7 +2,7 @@ ADDIT tone bench
 .include spice/addit.spice
 .include benches/fixture.inc
 
-.param pin_dbm=0 fin_ghz=12.5 tone_ns=16
+.param pin_dbm=0 fin_ghz=12.5 tone_ns=20
 .csparam fin_ghz={fin_ghz}
 .csparam supply={vdd}
 .csparam tone_ns={tone_ns}
@@ -24,13 +24,15 @@ save v(outp) v(outn) v(inp) v(inn) i(vdd) v(xdut.d1p) v(xdut.d1n) v(xdut.vb1) v(
 + v(xdut.xinput.tail) v(xdut.xinput.sinke1) v(xdut.xinput.mirror) v(xdut.xoutput.tail)
 
 * the record keeps the last 6 ns, which hold both drift windows
-* a 0.5 ps step read HRR up to 0.6 dB low against 0.25 ps at slow, so the solver keeps 0.25 ps
+* gear at 0.5 ps damps the 5f0 line and read HRR up to 0.6 dB low against 0.25 ps, while the
+* trapezoidal rule at 0.5 ps stays within 0.1 dB of gear at 0.25 ps; EN does not switch here
 let fundamental = fin_ghz * 1e9
 let stop = tone_ns * 1e-9
 let record_start = stop - 6n
 let record_step = 1 / (fundamental * 160)
 let window_start = stop - 16 / fundamental
-tran $&record_step $&stop $&record_start 0.25p
+option method=trap
+tran $&record_step $&stop $&record_start 0.5p
 
 meas tran i_supply avg i(vdd) from=$&window_start to=$&stop
 meas tran inp_pp pp v(inp) from=$&window_start to=$&stop

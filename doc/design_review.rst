@@ -186,8 +186,9 @@ results table is named.
      - 37 tone runs of a settled record, the model bench, faults and the drawn blocks add up to
        about 210 CPU-minutes.
      - high
-     - The Vos tail is gone, tone uses a 0.5 ps step (within 0.2 dB of 0.25 ps at every corner,
-       Design failures), one quiet run a corner, and the faults aim at pd and LVS.
+     - The Vos tail is gone, tone integrates with the trapezoidal rule at 0.5 ps, which stays
+       within 0.1 dB of gear at 0.25 ps at every corner (Design failures), quiet is one run a
+       corner, and the faults aim at pd and LVS.
      - the closing notes give CPU time per bench
    * - 20
      - The common-mode tank at D1 resonated near 2f0, putting 143 to 320 mV of 2f0 common mode
@@ -234,3 +235,75 @@ results table is named.
        core. P3f0 at slow and 12.5 GHz is -5.6 dBm, and the upper band edge at slow still misses
        (attempts in doc/attempts/p3f0_band.rst).
      - p3f0 and p3f0_band
+
+Review of the changes to the architecture
+-----------------------------------------
+
+Three changes were reviewed by a reviewer who had no part in them, working from the specification,
+the plan and the netlists of commit e8580e4: the centre-tapped, coupled f0 inductor at D1, the
+junction neutralizers, and the detector with half the resistances at twice the current. The
+reviewer ran short ngspice simulations of copies of those netlists. The findings and what was
+done with each follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - On the extracted core with the schematic detector, f0 at C3 is 21 mV at tt against 5.8 mV on
+       the schematic, and HRR at slow falls to 25.6 to 31.7 dB, limited by f0. The junction size
+       was chosen on the schematic, and the wiring of the drawn core (8.3 to 8.6 fF from b3 and b4
+       to VSS among it) moves the divider and the null.
+     - high
+     - Vos was re-centred on the extracted core and detector (the follower divider and R1), so the
+       macro runs 6 mV below the core's own null at tt. HRR at 0 dBm is 34 dB or more at every
+       corner in the README's results table, limited by 5f0 at slow and by f0 at fast.
+     - hrr at every corner on the extracted core; core_f0_floor
+   * - 27
+     - Each junction neutralizer adds about 3.3 fF of collector-substrate capacitance to its C3
+       node, and the extracted core adds more, so the slow C3 tank fell from 33.2 to 30.0 GHz at
+       the quiet point and the output at slow to -8.05 dBm.
+     - high
+     - Both 3f0 tanks were retuned on the extracted core (the C3 trimming capacitor, LMID and
+       LOUT), a few percent above 37.5 GHz at tt.
+     - p3f0 and p3f0_band at every corner
+   * - 28
+     - The wake-up at slow stays at 22 ns with either detector, because the follower base networks
+       (7 um of rhigh, about 24 kohm when cold, into about 90 fF) recover Vos with a 3 ns time
+       constant after the replica has pulled VB1 down.
+     - high
+     - The follower base resistors were cut to 1.8 um, the length of the replica's, and R1 was
+       lengthened to re-centre Vos.
+     - wake at every corner, with the project's row wake_settled
+   * - 29
+     - At equal drive the new detector set Vos 10 to 13 mV below the old one, more than the 3 mV
+       budget, because each 1 um rppd has 70 ohm of contact resistance and the sinks give 76 to
+       80% of their nominal current.
+     - medium
+     - Re-centred on the extracted blocks, as in case 26.
+     - core_block (null_offset_mv) against tone's vos_mv
+   * - 30
+     - The 2f0 ripple of VB1 - VB2 is 1.26 mV at tt and 1.8 mV at fast and +5 dBm against the
+       plan's 0.5 mV. The base networks reduce it to under 20 uV at the bases, by hand. The ripple
+       between the bases (vos_ripple_mv, 8 to 12 mV) comes from the bases' own rectification and
+       the residual common mode.
+     - low
+     - Not changed. The plan's budget applies to the bases, where the detector's share is small.
+     - tone prints vos_ripple_mv
+   * - 31
+     - The 4 ohm tap resistor drops 16 mV at slow, and the input pair's VBC peaks at 0.31 V at slow
+       and +5 dBm, 0.43 V with the later lift of the input bias, against the plan's 0.3 V.
+     - low
+     - Not changed. The lift keeps the input sinks out of saturation (case 21), which the plan's
+       0.25 V sink budget needs more than the pair's VBC.
+     - the input block testbench prints vbc_max_v_p5
+   * - 32
+     - The tap resistor was 0.4 um long, under the kit's minimum rppd length of 0.5 um.
+     - low
+     - 50 um wide and 0.5 um long, about 4 ohm.
+     - the netlist; no drawn macro exists

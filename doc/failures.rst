@@ -169,6 +169,16 @@ Output pair starved of drive in the macro
 Benches
 -------
 
+Gear integration damped the fifth harmonic
+   With gear integration and a 0.5 ps maximum step, tone read HRR 0.3 dB low at tt, 0.2 dB at
+   fast and 0.6 dB at slow against a 0.25 ps step, and 0.35 ps still read 0.29 dB low at slow.
+   HRR is limited by a 5f0 line about 35 dB below 3f0, and gear's numerical damping at 62.5 GHz
+   takes several tenths of a dB off it and off 3f0 at that step. Halving the step doubled the CPU
+   time of the 37 tone runs. The tone bench, where EN does not switch, integrates with the
+   trapezoidal rule at 0.5 ps instead, which reads within 0.1 dB of gear at 0.25 ps at every corner
+   (``signoff sim`` runs of the tone bench at 0 dBm with 20 ns records on the design of commit 6b77c33,
+   at 0.5 ps with the trapezoidal rule and at 0.25 ps with gear).
+
 Post script could not take f0 from the deck
    A vector named like a scalar defined before the transient kept the scalar's length, and
    ``wrdata`` refused to write columns of unequal length. The scalar was renamed.
