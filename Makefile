@@ -52,13 +52,19 @@ layout:
 pictures:
 	@for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/layout/$$cell.gds --png || exit 1; done
 
-# the crossings of the specification's ranges, once, outside CI
+# the crossings of the specification's ranges, once, outside CI; a missed row fails the target
+# only after both runs have recorded their figures
 crossings: layout
 	@mkdir -p build
-	$(SIGNOFF) sim crossings/addit_crossings.toml tone --corner fast_hot_low,slow_fast_passives,fast_slow_passives,tt_half_beta \
-		--samples 0 --at pin_dbm=0 --at fin_ghz=12.5 --out build/sim/crossings-tone | tee build/crossings.log
+	@status=0; \
+	$(SIGNOFF) sim crossings/addit_crossings.toml tone --samples 0 --at pin_dbm=0 --at fin_ghz=12.5 \
+		--corner fast_hot_low,slow_fast_passives,fast_slow_passives,tt_half_beta \
+		--out build/sim/crossings-tone > build/crossings-tone.log || status=1; \
 	$(SIGNOFF) sim crossings/addit_crossings.toml input_block core_block detector_block output_block \
-		--corner fast_hot_low,slow_fast_passives,fast_slow_passives --out build/sim/crossings-blocks | tee -a build/crossings.log
+		--corner fast_hot_low,slow_fast_passives,fast_slow_passives \
+		--out build/sim/crossings-blocks > build/crossings-blocks.log || status=1; \
+	grep -h "^row" build/crossings-tone.log build/crossings-blocks.log; \
+	exit $$status
 
 model-sweep datasheet:
 	@echo "make $@ is not built yet; it stands in signoff/pending" >&2; exit 1

@@ -33,6 +33,8 @@ xqbias bias_mid bias_mid VSS VSS npn13G2 Nx=4
 xcbias bias_top VSS cap_cmim w=7u l=7u
 
 * follower base networks
+* the base resistors are as short as the replica's, because after wake-up Vos recovers from the
+* replica's pull through these networks, which took 22 ns at slow with 7 um
 xrbp bias_top basep VSS rhigh w=0.5u l=1.8u b=0
 xrbn bias_top basen VSS rhigh w=0.5u l=1.8u b=0
 xrbr bias_top baser VSS rhigh w=0.5u l=1.8u b=0
@@ -66,8 +68,8 @@ xr2 VDD detcol VSS rppd w=1u l=3.46u b=0
 xr1 VDD repcol VSS rppd w=1u l=3.31u b=0
 xc2 VDD detcol cap_cmim w=11u l=11u
 xc1 VDD repcol cap_cmim w=15u l=15u
-xrf2 detcol VB2 VSS rppd w=1u l=1.9u b=0
-xrf1 repcol VB1 VSS rppd w=1u l=1.9u b=0
+xrf2 detcol VB2 VSS rppd w=1u l=1.0u b=0
+xrf1 repcol VB1 VSS rppd w=1u l=1.0u b=0
 xcf2 VB2 VSS cap_cmim w=9.5u l=9.5u
 xcf1 VB1 VSS cap_cmim w=9.5u l=9.5u
 

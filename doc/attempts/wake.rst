@@ -2,7 +2,8 @@ Wake-up at the slow corner
 ==========================
 
 The row wake holds the time from the 50% point of EN until the 3f0 line stays within 1 dB of its
-settled value with HRR of 30 dB or more to 20 ns, at every corner. Each attempt names the runs that
+settled value with HRR of 30 dB or more to 20 ns, at every corner. It was missed at slow and fast
+by the first circuit and is met after the third attempt below. Each attempt names the runs that
 measured it.
 
 .. list-table::
@@ -29,5 +30,6 @@ measured it.
    * - 3
      - The follower base resistors cut from 7 to 1.8 um of rhigh, the length of the replica's, and
        R1 lengthened to re-centre Vos.
-     - see the README's results table
-     - 
+     - met, see the README's results table
+     - The row is met at every corner. Vos now recovers from the replica's pull within a few
+       nanoseconds of the bias lines settling.

@@ -105,8 +105,16 @@ and signoff/addit_detector.toml, and every bench of signoff/addit.toml simulates
 
 ## Pending
 
+The whole tripler works at transistor level at every corner, with the drawn core and detector
+extracted. Two binding rows are still missed: the 3f0 output at the upper band edge at slow, and
+the worst HRR of the mismatch run. The Verilog-A model with its bench and the model fault,
+`make model-sweep`, the datasheet and `make datasheet` are not built yet. Each stands in
+signoff/pending with its reason and figure, and CI prints that list after every run. The attempts
+on the missed rows are recorded in doc/attempts/.
+
 ## Documents
 
-Two documents sit beside the sources under doc/. Design review holds the findings of the plan's
-review and the tests that cover them, and Design failures the failures met so far with their
-causes and fixes.
+The documents sit beside the sources under doc/. Design review holds the findings of the reviews
+and the tests that cover them, Design failures the failures met so far with their causes and
+fixes, Crossings the runs at the crossings of the specification's ranges, and doc/attempts/ the
+attempts on each row still missed.
