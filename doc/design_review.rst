@@ -209,7 +209,8 @@ results table is named.
      - medium
      - Two npn13G2 base-collector junctions of Nx = 4 with the emitter tied to the base, placed at
        the ends of the quad's common-centroid row. The f0 left at the core's own null on the
-       extracted core is 42.7 dB below 3f0 at C3 at tt.
+       extracted core is 42.7 dB below 3f0 at C3 at tt and 40.3 to 44.5 dB at the crossings of
+       passive and transistor corners.
      - the row core_f0_floor of signoff/addit_core.toml; the crossing runs
    * - 23
      - The bias depended on beta. With half beta the output tail fell from 7.15 to 6.01 mA and
@@ -217,8 +218,8 @@ results table is named.
      - medium
      - Not fixed in the drawn cells. The core's tail mirror keeps its 1:36 ratio, because a beta
        helper needs two VBE of headroom that 1.425 V does not leave, and the core's base
-       currents still flow through R1 and R2. The crossing run with the forward gain halved
-       records the effect.
+       currents still flow through R1 and R2. With the forward gain halved at tt, HRR falls from
+       37.2 to 33.7 dB and P3f0 from -3.1 to -4.6 dBm (Crossings).
      - the tt_half_beta run of make crossings (Crossings)
    * - 24
      - The output pair's bases were fed at DC through 2.2 kohm from a 4.6 kohm node, close to an
