@@ -163,8 +163,13 @@ results table is named.
        minimum and 1.6 V typical.
      - medium
      - The shift resistor lifts the tail by about 0.1 V and the pair's bases are fed through
-       about 1 kohm instead of 3.9 kohm. The input pair peaks at 1.59 V at fast and +5 dBm, and
-       its average is 1.19 V.
+       about 1 kohm instead of 3.9 kohm. The input pair peaks at 1.59 V at fast and +5 dBm and at
+       1.66 V at fast and 13.3 GHz, where A is largest, and its average is 1.24 V or less. The
+       peak is taken as safe. It falls where the device's own base is at the bottom of its swing,
+       so the device carries little current then, and its base sees about 1 kohm to a biased node
+       rather than the open base that BVCEO assumes, so the small avalanche current cannot lift
+       the base and multiply itself. The collector-base voltage at the peak stays well below the
+       BVCBO of 3.8 V minimum.
      - tone prints vce_avg and vce_peak of the input, core and output groups
    * - 17
      - quiet raised EN at 1 ns and kicked at 4 ns, before the macro had woken, so the kick reached

@@ -1,11 +1,12 @@
 Design failures
 ===============
 
-Each entry names a failure met while the first cut was designed, its cause and its fix. The
+Each entry names a failure met while the circuit was designed, its cause and its fix. The
 figures come from the block and macro benches run with ``signoff sim`` while designing, on the
-schematic at tt unless a corner is named, and describe the circuit as it was then. Where an entry
-says so, a figure comes from the ``make check`` run that the README's results table names
-(commit 297394c). The current figures are those of that table.
+schematic or, once the core and detector were drawn, on their extraction, at tt unless a corner is
+named, and describe the circuit as it was then. Where an entry says so, a figure comes from the
+``make check`` run that an earlier README named (commit 297394c). The current figures are those
+of the README's results table.
 
 Core
 ----
@@ -78,9 +79,10 @@ Drive too small in the macro
 
 Input pair VCE at fast
    With A near 0.75 V the D1 collectors swing up to 1.96 V at fast while the tail sits near
-   0.2 V, so the tone bench of the ``make check`` run of the results table prints 1.76 V of VCE on the input pair, above the 1.6 V the plan
-   allows. The output pair peaks at 1.52 V and the core at 1.11 V. This is not fixed yet, and no
-   row of the specification holds it.
+   0.2 V, so the tone bench of the ``make check`` run on commit 297394c printed 1.76 V of VCE on
+   the input pair, above the 1.6 V the plan allows. The longer shift resistor now lifts the tail by
+   about 0.1 V, and the pair's bases are fed through about 1 kohm. The peak is 1.59 V at fast and
+   +5 dBm and 1.66 V at fast and 13.3 GHz, where A is largest (Design review, case 16).
 
 A too large at +5 dBm
    With twelve sinks A reached 0.83 V at tt and 0.94 V at +5 dBm, where the core's fifth harmonic
@@ -186,3 +188,20 @@ Post script could not take f0 from the deck
 Expressions in ``.meas``
    ngspice's ``meas ... avg`` takes a vector, not a sum of vectors, so the per-branch currents of
    pd were first unmeasured. They are formed with ``let`` before the measure.
+
+Layout
+------
+
+A capacitor size moved the detector's wiring
+   The detector's layout script places its devices at fixed coordinates and runs each pin straight
+   to a trunk, so cutting the follower base capacitors from 5.2 to 4.3 um moved one pin next to
+   another net's riser, and the top-plate strap became narrower than TopMetal1 allows. The
+   capacitor was moved so that its strap and pin land where they did before, and the script's own
+   spacing check and the kit's DRC were clean again.
+
+Extraction merges matched units
+   The quad's devices are drawn as two units each, in common centroid, but the extraction merges
+   parallel units into one device. The kit's statistical model draws its 10% area error once per
+   instance whatever the size, so the extracted quad sees about 1.4 times the offset that the drawn
+   units would. The mismatch row is judged on that extraction (doc/attempts/hrr_mismatch.rst).
+
