@@ -14,8 +14,11 @@ def figures(text, bench):
 
 
 def view(text):
-    if "Schematic" in text or "schematic" in text:
-        return "schematic"
+    """Which netlists the run simulated, from signoff's closing line."""
+    match = re.search(r"Schematic of ([\w, ]+);", text)
+    if match:
+        schematic = {cell.strip() for cell in match.group(1).split(",")}
+        return "schematic" if "addit_core" in schematic else "extracted"
     if "xtracted" in text:
         return "extracted"
     return "configured netlists"

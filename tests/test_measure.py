@@ -5,7 +5,7 @@ import unittest
 
 import numpy as np
 
-from measure import detector, quiet, tone, wake
+from measure import detector, quiet, summary, tone, wake
 from measure.settle import node_settling, wake_time
 from measure.spectrum import analyse, power_dbm, strongest_line
 from measure.waveform import MeasurementError, read_wrdata, whole_periods
@@ -279,6 +279,18 @@ class Detector(unittest.TestCase):
     def test_missing_column_fails(self):
         with self.assertRaisesRegex(MeasurementError, "no column vb2"):
             self.record(names=("d1p", "d1n", "vb1", "f0"))
+
+
+class Summary(unittest.TestCase):
+    def test_view_of_the_run(self):
+        mixed = "tone tt: hrr_db=35.5, p3f0_dbm=-3.1\nNot a sign-off. Schematic of addit_input, addit_output; runs in x"
+        whole = "Not a sign-off. Schematic of addit_input, addit_core, addit_detector, addit_output; runs in x"
+        self.assertEqual(summary.view(mixed), "extracted")
+        self.assertEqual(summary.view(whole), "schematic")
+        self.assertEqual(summary.figures(mixed, "tone"), {"hrr_db": 35.5, "p3f0_dbm": -3.1})
+
+    def test_figures_of_another_bench_are_not_read(self):
+        self.assertEqual(summary.figures("wake tt: t_wake_ns=14.6", "tone"), {})
 
 
 class Settling(unittest.TestCase):
