@@ -177,8 +177,9 @@ results table is named.
      - medium
      - quiet starts from the operating point with EN high, kicks differentially through the
        balun at 1 ns and steps the rail by 5 mV through 0.5 ohm at 3 ns, and reads the strongest
-       line from 10 to 15 ns. At tt the kicks reach the output at about 26 mV and 5 mV and ring
-       down at 77 and 14 dB/ns.
+       line from 10 to 15 ns. In the ``make check`` run on commit b91ab0f the kicks reach the
+       output at 55 to 60 mV and 4.9 to 5.0 mV and ring down at 90 to 92 and 11.7 to 12.0 dB/ns
+       at the three corners.
      - stability; quiet prints kick_differential_mv, kick_supply_mv and both decays
    * - 18
      - A fault patched into the schematic of a drawn block moves no figure, because the benches
@@ -267,7 +268,7 @@ done with each follow.
        to VSS among it) moves the divider and the null.
      - high
      - Vos was re-centred on the extracted core and detector (the follower divider and R1), so the
-       macro runs 6 mV below the core's own null at tt. HRR at 0 dBm is 34 dB or more at every
+       macro runs 6 mV below the core's own null at tt. HRR at 0 dBm is 33 dB or more at every
        corner in the README's results table, limited by 5f0 at slow and by f0 at fast.
      - hrr at every corner on the extracted core; core_f0_floor
    * - 27

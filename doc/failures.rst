@@ -165,7 +165,7 @@ Resistor tail short under drive
 Output pair starved of drive in the macro
    The block was designed for 1.4 mA of 3f0 current a side from the core, but the core delivers
    about a quarter of that at A = 0.36 V, and the output fell to -20 dBm. The core tail was raised
-   to 6.3 mA and A to about 0.75 V (see the input block), which gives -3.3 dBm at tt and -5.9 dBm
+   to 6.3 mA and A to about 0.75 V (see the input block), which gives -3.1 dBm at tt and -5.5 dBm
    at slow in the ``make check`` run of the results table.
 
 Benches

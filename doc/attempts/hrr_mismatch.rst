@@ -40,5 +40,18 @@ is judged on the extraction.
      - 26.5 and 26.6 dB, against 26.6 dB with 0.6 nH
      - The 2f0 line did not move, so the tail node is not the path. A fix must either reduce the
        offsets the model sees or reject 2f0 between the core and the output, for example a series
-       2f0 trap across the output counted in the 3f0 tuning. That trap is a change to the
-       architecture and has not been tried.
+       2f0 trap across the output counted in the 3f0 tuning.
+   * - 3
+     - A series 2f0 trap (an inductor of Q 5 at 25 GHz with a MIM), either across the output with
+       the output capacitors retuned or across C3 with the C3 trimming capacitor retuned. Run by
+       hand on copies of the tone runs of the ``make check`` run on commit b91ab0f (sample 11, tt,
+       slow, and fast at -5 dBm). Across the output with 1.0, 1.6 and 2.4 nH, and across C3 with
+       1.6 and 2.4 nH.
+     - 32.8, 31.3 and 30.1 dB across the output, 35.8 and 34.6 dB across C3
+     - Every trap that meets the row costs hrr_input_range its margin at fast and -5 dBm, where
+       HRR is 25.6 dB without a trap, limited by f0. Across the output the trap's loss at 3f0
+       takes 0.35 to 0.56 dB off the 3f0 line there (24.9 dB with 1.6 nH, 25.2 dB with 2.4 nH).
+       Across C3 it also raises f0 to 13 to 14 mV (22.1 to 24.0 dB). With 1.0 nH the output at
+       slow falls to -5.9 dBm. A 2.4 nH trap would be more than twice the largest inductor of the
+       macro for 0.2 dB of margin, so no trap was kept. The f0 line at fast (33 mV at C3 at a
+       phase near 53 degrees at every drive) is what must fall first.

@@ -30,6 +30,6 @@ measured it.
    * - 3
      - The follower base resistors cut from 7 to 1.8 um of rhigh, the length of the replica's, and
        R1 lengthened to re-centre Vos.
-     - met, see the README's results table
+     - 14.1 ns (``make check`` on commit b91ab0f; tt 12.5 ns, fast 12.3 ns)
      - The row is met at every corner. Vos now recovers from the replica's pull within a few
        nanoseconds of the bias lines settling.
