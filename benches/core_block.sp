@@ -29,51 +29,72 @@ set noaskquit
 save v(d1p) v(d1n) v(c3p) v(c3n) v(vb1) v(vb2)
 let fundamental = fin_ghz * 1e9
 let stop = tone_ns * 1e-9
-let window_start = stop - 16 / fundamental
+let earlier = 4n
+let record_start = stop - earlier - 16 / fundamental
 let record_step = 1 / (fundamental * 160)
 setplot const
 let offsets = vector(2) * 2
-let real_c3 = vector(2)
-let imag_c3 = vector(2)
-let third_c3 = vector(2)
-let vos = vector(2)
-let drive = vector(2)
+let real_c3 = vector(4)
+let imag_c3 = vector(4)
+let third_c3 = vector(4)
+let vos = vector(4)
+let drive = vector(4)
 
 * f0 at c3 as a phasor against the drive at d1, at the macro's own Vos and 2 mV above it,
-* with the tone bench's record and integration
+* with the tone bench's record and integration; slots 0 and 1 hold the last 16 periods,
+* slots 2 and 3 the 16 periods ending 4 ns earlier
 option method=trap
 let k = 0
 while k < 2
   let step_mv = offsets[k]
   alterparam dvos_mv = $&step_mv
   reset
-  tran $&record_step $&stop $&window_start 0.5p
+  tran $&record_step $&stop $&record_start 0.5p
   linearize
-  let phase = 2 * pi * fundamental * (time - time[0])
-  let d1 = v(d1p) - v(d1n)
-  let c3 = v(c3p) - v(c3n)
-  let d1_real = 2 * mean(d1 * cos(phase))
-  let d1_imag = -2 * mean(d1 * sin(phase))
-  let c3_real = 2 * mean(c3 * cos(phase))
-  let c3_imag = -2 * mean(c3 * sin(phase))
-  let d1_magnitude = sqrt(d1_real^2 + d1_imag^2)
-  let const.real_c3[const.k] = (c3_real * d1_real + c3_imag * d1_imag) / d1_magnitude
-  let const.imag_c3[const.k] = (c3_imag * d1_real - c3_real * d1_imag) / d1_magnitude
-  let const.third_c3[const.k] = sqrt((2 * mean(c3 * cos(3 * phase)))^2 + (2 * mean(c3 * sin(3 * phase)))^2)
-  let const.vos[const.k] = mean(v(vb1) - v(vb2))
-  let const.drive[const.k] = d1_magnitude
+  let count = floor(16 / (fundamental * (time[1] - time[0])) + 0.5)
+  let back = floor(const.earlier / (time[1] - time[0]) + 0.5)
+  let window = 0
+  while window < 2
+    let last = length(time) - 1 - window * back
+    let first = last - count + 1
+    let slot = const.k + 2 * window
+    let phase = 2 * pi * fundamental * (time[first,last] - time[first])
+    let d1 = v(d1p)[first,last] - v(d1n)[first,last]
+    let c3 = v(c3p)[first,last] - v(c3n)[first,last]
+    let d1_real = 2 * mean(d1 * cos(phase))
+    let d1_imag = -2 * mean(d1 * sin(phase))
+    let c3_real = 2 * mean(c3 * cos(phase))
+    let c3_imag = -2 * mean(c3 * sin(phase))
+    let d1_magnitude = sqrt(d1_real^2 + d1_imag^2)
+    let const.real_c3[slot] = (c3_real * d1_real + c3_imag * d1_imag) / d1_magnitude
+    let const.imag_c3[slot] = (c3_imag * d1_real - c3_real * d1_imag) / d1_magnitude
+    let const.third_c3[slot] = sqrt((2 * mean(c3 * cos(3 * phase)))^2 + (2 * mean(c3 * sin(3 * phase)))^2)
+    let const.vos[slot] = mean(v(vb1)[first,last] - v(vb2)[first,last])
+    let const.drive[slot] = d1_magnitude
+    let window = window + 1
+  end
   setplot const
   destroy all
   let k = k + 1
 end
 
-* the null of f0 along the line through both phasors, and what no Vos removes
-let slope_real = (real_c3[1] - real_c3[0]) / 2
-let slope_imag = (imag_c3[1] - imag_c3[0]) / 2
-let shift = -(real_c3[0] * slope_real + imag_c3[0] * slope_imag) / (slope_real^2 + slope_imag^2)
-let floor_real = real_c3[0] + shift * slope_real
-let floor_imag = imag_c3[0] + shift * slope_imag
-let floor = sqrt(floor_real^2 + floor_imag^2)
+* the null of f0 along the line through both phasors, and what no Vos removes, in each window
+let floor_db = vector(2)
+let shift = vector(2)
+let window = 0
+while window < 2
+  let at = 2 * window
+  let slope_real = (real_c3[at + 1] - real_c3[at]) / 2
+  let slope_imag = (imag_c3[at + 1] - imag_c3[at]) / 2
+  let shift[window] = -(real_c3[at] * slope_real + imag_c3[at] * slope_imag) / (slope_real^2 + slope_imag^2)
+  let floor_real = real_c3[at] + shift[window] * slope_real
+  let floor_imag = imag_c3[at] + shift[window] * slope_imag
+  let floor_db[window] = 20 * log10(third_c3[at] / sqrt(floor_real^2 + floor_imag^2))
+  if window = 0
+    let f0_slope_uv_per_mv = 1e6 * sqrt(slope_real^2 + slope_imag^2)
+  end
+  let window = window + 1
+end
 let c3_f0_mv = 1e3 * sqrt(real_c3[0]^2 + imag_c3[0]^2)
 let c3_f0_deg = 180 / pi * atan(imag_c3[0] / real_c3[0])
 if real_c3[0] < 0
@@ -86,10 +107,10 @@ end
 let c3_f3_mv = 1e3 * third_c3[0]
 let vos_mv = 1e3 * vos[0]
 let a_d1_v = drive[0]
-let core_null_mv = vos_mv + shift
-let null_offset_mv = -shift
-let f0_floor_db = 20 * log10(third_c3[0] / floor)
-let f0_slope_uv_per_mv = 1e6 * sqrt(slope_real^2 + slope_imag^2)
+let core_null_mv = vos_mv + shift[0]
+let null_offset_mv = -shift[0]
+let f0_floor_db = floor_db[0]
+let f0_floor_drift_db = abs(floor_db[0] - floor_db[1])
 echo "vos_mv = $&vos_mv"
 echo "a_d1_v = $&a_d1_v"
 echo "c3_f0_mv = $&c3_f0_mv"
@@ -99,5 +120,6 @@ echo "core_null_mv = $&core_null_mv"
 echo "null_offset_mv = $&null_offset_mv"
 echo "f0_slope_uv_per_mv = $&f0_slope_uv_per_mv"
 echo "f0_floor_db = $&f0_floor_db"
+echo "f0_floor_drift_db = $&f0_floor_drift_db"
 .endc
 .end

@@ -30,7 +30,7 @@ set wr_vecnames
 save v(d1p) v(d1n) v(vb1) v(vb2)
 let fundamental = fin_ghz * 1e9
 let record_step = 1 / (fundamental * 160)
-tran $&record_step 14n 0 0.5p
+tran $&record_step 24n 0 0.5p
 linearize
 let d1p = v(d1p)
 let d1n = v(d1n)

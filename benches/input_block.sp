@@ -27,9 +27,12 @@ xload outp outn addit_load
 .control
 let f0 = fin_hz
 let periods = 20
-let tstop = 8n
-let tstart = tstop - periods/f0
+let tstop = 10n
+let earlier = 4n
+let tstart = tstop - earlier - periods/f0
 
+* the tone bench's integration, with a second window 4 ns earlier for the drift
+option method=trap
 foreach p -5 0 5
   if $p < 0
     set sfx = m5
@@ -46,42 +49,55 @@ foreach p -5 0 5
 
   * uniform grid over whole periods
   linearize v(inp) v(inn) v(d1p) v(d1n) v(xdut.tail) v(xdut.basep) v(xdut.basen) v(xdut.sinke1) v(xdut.sinke2) v(xdut.sinke3) v(xdut.sinke4) v(xdut.sinke5)
-  let n = length(time) - 1
-  let t = time[0,n-1]
+  let count = floor(periods/(f0*(time[1] - time[0])) + 0.5)
+  let last = length(time) - 1
+  let first = last - count + 1
+  let back = floor(earlier/(time[1] - time[0]) + 0.5)
+
+  * fifth harmonic against A in the earlier window
+  let vdiff = v(d1p)[first-back,last-back] - v(d1n)[first-back,last-back]
+  let phase = 2*pi*f0*(time[first-back,last-back] - time[first-back])
+  let amp1 = 2*sqrt(mean(vdiff*cos(phase))^2 + mean(vdiff*sin(phase))^2)
+  let amp5 = 2*sqrt(mean(vdiff*cos(5*phase))^2 + mean(vdiff*sin(5*phase))^2)
+  let h5_earlier = 20*log10(amp1/amp5)
+
+  let t = time[first,last]
   let phase = 2*pi*f0*(t - t[0])
-  let vdiff = v(d1p)[0,n-1] - v(d1n)[0,n-1]
-  let vcm = (v(d1p)[0,n-1] + v(d1n)[0,n-1])/2
+  let vdiff = v(d1p)[first,last] - v(d1n)[first,last]
+  let vcm = (v(d1p)[first,last] + v(d1n)[first,last])/2
 
   let amp1 = 2*sqrt(mean(vdiff*cos(phase))^2 + mean(vdiff*sin(phase))^2)
   let amp3 = 2*sqrt(mean(vdiff*cos(3*phase))^2 + mean(vdiff*sin(3*phase))^2)
   let amp5 = 2*sqrt(mean(vdiff*cos(5*phase))^2 + mean(vdiff*sin(5*phase))^2)
   let cm1 = 2*sqrt(mean(vcm*cos(phase))^2 + mean(vcm*sin(phase))^2)
-  let vinp = v(inp)[0,n-1]
-  let vinn = v(inn)[0,n-1]
+  let vinp = v(inp)[first,last]
+  let vinn = v(inn)[first,last]
   let inp1 = 2*sqrt(mean(vinp*cos(phase))^2 + mean(vinp*sin(phase))^2)
   let inn1 = 2*sqrt(mean(vinn*cos(phase))^2 + mean(vinn*sin(phase))^2)
 
   let cm_db = 20*log10(amp1/cm1)
   let h3_db = 20*log10(amp1/amp3)
   let h5_db = 20*log10(amp1/amp5)
+  let h5_drift = abs(h5_db - h5_earlier)
   let ratio = inp1/inn1
-  let tail = v(xdut.tail)[0,n-1]
-  let low1 = vecmin(v(d1p)[0,n-1] - tail)
-  let low2 = vecmin(v(d1n)[0,n-1] - tail)
+  let tail = v(xdut.tail)[first,last]
+  let low1 = vecmin(v(d1p)[first,last] - tail)
+  let low2 = vecmin(v(d1n)[first,last] - tail)
   let vce_pair = (low1 + low2 - abs(low1 - low2))/2
-  let vce_sink = vecmin(tail - v(xdut.sinke1)[0,n-1])
+  let vce_sink = vecmin(tail - v(xdut.sinke1)[first,last])
   foreach k 2 3 4 5
-    let low = vecmin(tail - v(xdut.sinke$k)[0,n-1])
+    let low = vecmin(tail - v(xdut.sinke$k)[first,last])
     let vce_sink = (vce_sink + low - abs(vce_sink - low))/2
   end
-  let high1 = vecmax(v(xdut.basep)[0,n-1] - v(d1p)[0,n-1])
-  let high2 = vecmax(v(xdut.basen)[0,n-1] - v(d1n)[0,n-1])
+  let high1 = vecmax(v(xdut.basep)[first,last] - v(d1p)[first,last])
+  let high2 = vecmax(v(xdut.basen)[first,last] - v(d1n)[first,last])
   let vbc_pair = (high1 + high2 + abs(high1 - high2))/2
 
   echo "a_v_$sfx = $&amp1"
   echo "cm_db_$sfx = $&cm_db"
   echo "h3_db_$sfx = $&h3_db"
   echo "h5_db_$sfx = $&h5_db"
+  echo "h5_drift_db_$sfx = $&h5_drift"
   echo "vce_min_pair_v_$sfx = $&vce_pair"
   echo "vce_min_sink_v_$sfx = $&vce_sink"
   echo "vbc_max_v_$sfx = $&vbc_pair"

@@ -31,15 +31,20 @@ let stop = tone_ns * 1e-9
 let record_start = stop - 6n
 let record_step = 1 / (fundamental * 160)
 let window_start = stop - 16 / fundamental
+let before_stop = stop - 4n
+let before_start = before_stop - 16 / fundamental
 option method=trap
 tran $&record_step $&stop $&record_start 0.5p
 
 meas tran i_supply avg i(vdd) from=$&window_start to=$&stop
+meas tran i_supply_before avg i(vdd) from=$&before_start to=$&before_stop
 meas tran inp_pp pp v(inp) from=$&window_start to=$&stop
 meas tran inn_pp pp v(inn) from=$&window_start to=$&stop
 let p_dc_mw = (-i_supply + 100u) * supply * 1e3
+let p_dc_drift_mw = abs(i_supply - i_supply_before) * supply * 1e3
 let balun_ratio = inp_pp / inn_pp
 echo "p_dc_mw = $&p_dc_mw"
+echo "p_dc_drift_mw = $&p_dc_drift_mw"
 echo "balun_ratio = $&balun_ratio"
 
 linearize

@@ -78,23 +78,31 @@ read from settled records (drift 0.16 dB or less).
    * - fast_hot_low
      - 0.68
      - 51.9
-     - 4.3
+     - 4.9
      - -23.3
      - 44.5
    * - slow_fast_passives
      - 0.65
      - 51.0
-     - 4.3
+     - 5.2
      - -23.2
      - 40.3
    * - fast_slow_passives
      - 0.81
      - 50.7
-     - 5.9
+     - 8.6
      - -1.6
      - 43.5
 
-Every block works at every crossing. Slow transistors with fast passives miss two rows of the
+The Vos settling column comes from a later ``signoff sim`` run of the detector testbench alone at
+the three crossings, on the working tree after commit b218a53, whose 24 ns record lets the final
+value settle (Design failures, detector settling read against a moving final value). The first
+run had read 4.3, 4.3 and 5.9 ns against a final value that was still moving.
+
+Every block works at every crossing. Fast transistors with slow passives take 8.6 ns to settle
+Vos against the detector's own row of 6 ns, as tt (6.7 ns) and slow (8.6 ns) do. That case
+stands in signoff/pending beside the detector's row.
+Slow transistors with fast passives miss two rows of the
 specification narrowly, HRR at 29.9 dB against 30 dB and P3f0 at -6.06 dBm against -6 dBm. There
 the detector sets Vos 23 mV below the core's own f0 null, because its gain follows the passives
 while the null follows the transistors, and f0 limits HRR. Both misses stand in signoff/pending.

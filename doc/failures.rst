@@ -119,6 +119,14 @@ Slow wake-up of the bias distribution
    18 to 20 ns at tt. VB1 and VB2 still drift by more than 2% of their step at 30 ns at every
    corner, and slow and fast settle at 27 to 28 ns, so the wake row is still missed there.
 
+Detector settling at slow
+   The drawn detector's own row missed at slow in the ``make check`` run on commit 20fa174, where Vos
+   took 6.08 ns to come within 1 mV of its final value after the drive stepped from -5 to +5 dBm.
+   The output filters of VB1 and VB2 (1.9 um of rppd into 9.5 um square MIMs) are the last pole on
+   that path. Both filter resistors were cut to 1.0 um, and a ``signoff sim`` run at slow on commit
+   c0aecf8 read 5.84 ns. That figure was read against a final value that had not settled (see
+   Benches).
+
 Reference current lost in the master line
    An hv NMOS of 4/2 um per 25 uA needed a gate voltage of 1.1 V, so the reference's own 100 kohm
    took 11 uA. At 20/1 um per 25 uA the line sits at 0.76 V.
@@ -180,6 +188,18 @@ Gear integration damped the fifth harmonic
    trapezoidal rule at 0.5 ps instead, which reads within 0.1 dB of gear at 0.25 ps at every corner
    (``signoff sim`` runs of the tone bench at 0 dBm with 20 ns records on the design of commit 6b77c33,
    at 0.5 ps with the trapezoidal rule and at 0.25 ps with gear).
+
+Detector settling read against a moving final value
+   The detector bench stepped the drive at 6 ns and ended at 14 ns, and its settling time was
+   counted against the mean of the last 16 periods. At tt that mean still moved by 0.47 mV against
+   the 16 periods before it, so the bench read 5.2 ns at tt and 5.84 ns at slow. The record now
+   runs 24 ns, the bench prints that change as vos_high_drift_mv (0.03 to 0.04 mV), and the row
+   detector_final_settled holds it. Against the settled value the detector takes 6.72 ns at tt and
+   8.56 ns at slow, so its row is missed and stands in the pending list. VB1 settles by about 4 ns
+   after the step, while VB2 keeps a tail of about 2.8 ns at slow. Halving the base resistors of
+   b1 and b2 in a copy of the tt run gave 5.52 ns, so the pole of the core's base networks fed
+   from VB2 (2.4 kohm into 400 fF) sets the tail (``signoff sim`` runs on the working tree after
+   commit b218a53).
 
 Post script could not take f0 from the deck
    A vector named like a scalar defined before the transient kept the scalar's length, and

@@ -11,7 +11,8 @@ BAND_MV = 1.0
 
 
 def settling(time, vos, f0, start):
-    """Per-period Vos, and when it last leaves 1 mV of its final value after `start`."""
+    """Per-period Vos, its final value, when it last leaves 1 mV of that value after `start`, and
+    the change of the final value against the 16 periods before it."""
     period = period_samples(uniform_step(time), f0)
     first = int(np.searchsorted(time, start - 1e-15))
     count = (len(time) - first) // period
@@ -23,7 +24,8 @@ def settling(time, vos, f0, start):
     settled = 0 if len(outside) == 0 else outside[-1] + 1
     if settled > count - PERIODS:
         raise MeasurementError("Vos has not settled within 1 mV before the end of the record")
-    return means, final, settled / f0
+    drift = abs(final - means[-2 * PERIODS:-PERIODS].mean())
+    return means, final, settled / f0, drift
 
 
 def measure(path=None):
@@ -41,12 +43,13 @@ def measure(path=None):
     drive = signals["d1p"] - signals["d1n"]
     low = slice(before - PERIODS * period, before)
     high = slice(len(time) - PERIODS * period, len(time))
-    _, final, settle = settling(time, vos, f0, STEP_SECONDS)
+    _, final, settle, drift = settling(time, vos, f0, STEP_SECONDS)
     amplitude = {name: harmonics(drive[part], [PERIODS])[PERIODS] for name, part in
                  (("low", low), ("high", high))}
     return {
         "vos_low_mv": float(np.mean(vos[low])) * 1e3,
         "vos_high_mv": final * 1e3,
+        "vos_high_drift_mv": drift * 1e3,
         "a_low_v": amplitude["low"],
         "a_high_v": amplitude["high"],
         "vos_slope_mv_per_v": (final - np.mean(vos[low])) / (amplitude["high"] - amplitude["low"]) * 1e3,

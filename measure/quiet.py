@@ -37,6 +37,17 @@ def ring_down(time, values, start, stop):
     return float(swing.max()), decay
 
 
+def strongest_lines(time, outp, outn, start, stop):
+    """Strongest line of each output and of their difference between `start` and `stop`."""
+    keep = (time >= start) & (time < stop)
+    time, outp, outn = time[keep], outp[keep], outn[keep]
+    return {
+        "outp": strongest_line(time, outp, 50.0, LOWEST_HZ),
+        "outn": strongest_line(time, outn, 50.0, LOWEST_HZ),
+        "diff": strongest_line(time, outp - outn, 100.0, LOWEST_HZ),
+    }
+
+
 def measure(path=None):
     time, (outp, outn) = read_wrdata(path or run_file("quiet.txt"), ["outp", "outn"])
     if time[0] > 0 or time[-1] < WINDOW[1] * (1 - 1e-6):
@@ -50,17 +61,17 @@ def measure(path=None):
     figures["kick_supply_mv"] = peak * 1e3
     figures["decay_supply_db_per_ns"] = decay
 
-    keep = time >= WINDOW[0]
-    time, outp, outn = time[keep], outp[keep], outn[keep]
-    lines = {
-        "outp": strongest_line(time, outp, 50.0, LOWEST_HZ),
-        "outn": strongest_line(time, outn, 50.0, LOWEST_HZ),
-        "diff": strongest_line(time, outp - outn, 100.0, LOWEST_HZ),
-    }
+    lines = strongest_lines(time, outp, outn, WINDOW[0], math.inf)
     figures["p_out_dbm"] = max(power for _, power in lines.values())
     for name, (frequency, power) in lines.items():
         figures[f"p_{name}_dbm"] = power
         figures[f"f_{name}_ghz"] = frequency / 1e9
+
+    # a mode still growing after the ring-downs shows as more power in the second half
+    middle = sum(WINDOW) / 2
+    halves = [max(power for _, power in strongest_lines(time, outp, outn, start, stop).values())
+              for start, stop in ((WINDOW[0], middle), (middle, math.inf))]
+    figures["p_out_growth_pw"] = (10 ** (halves[1] / 10) - 10 ** (halves[0] / 10)) * 1e9
     return figures
 
 

@@ -240,18 +240,25 @@ class Files(unittest.TestCase):
         figures = self.run_quiet(*self.quiet_record(differential_db_per_ns=-3.0))
         self.assertAlmostEqual(figures["decay_differential_db_per_ns"], -3.0, delta=0.5)
 
+    def test_quiet_growth_after_the_ring_downs(self):
+        steady = self.run_quiet(*self.quiet_record())
+        growing = self.run_quiet(*self.quiet_record(differential_db_per_ns=-3.0))
+        # the -50 dBm line of outn is the same in both halves of the window
+        self.assertLess(abs(steady["p_out_growth_pw"]), 1.0)
+        self.assertGreater(growing["p_out_growth_pw"], 1e6)
+
     def test_quiet_record_must_be_covered(self):
         with self.assertRaisesRegex(MeasurementError, "the record spans"):
             self.run_quiet(*self.quiet_record(stop=12e-9))
 
 
 class Detector(unittest.TestCase):
-    def record(self, tau=1e-9, stop=14e-9, names=("d1p", "d1n", "vb1", "vb2", "f0")):
+    def record(self, tau=1e-9, stop=14e-9, names=("d1p", "d1n", "vb1", "vb2", "f0"), ramp=0.0):
         time = np.arange(0, stop, STEP)
         phase = 2 * math.pi * F0 * time
         later = np.clip(time - 6e-9, 0, None)
         amplitude = np.where(time < 6e-9, 0.6, 0.9)
-        vos = np.where(time < 6e-9, 0.15, 0.25 - 0.1 * np.exp(-later / tau))
+        vos = np.where(time < 6e-9, 0.15, 0.25 - 0.1 * np.exp(-later / tau) + ramp * later)
         signals = {"d1p": 1.4 + amplitude / 2 * np.cos(phase), "d1n": 1.4 - amplitude / 2 * np.cos(phase),
                    "vb1": 1.2 + 0 * time, "vb2": 1.2 - vos, "f0": np.full(len(time), F0)}
         with tempfile.TemporaryDirectory() as folder:
@@ -268,6 +275,11 @@ class Detector(unittest.TestCase):
         self.assertAlmostEqual(figures["vos_slope_mv_per_v"], 100 / 0.3, delta=0.5)
         # 100 mV falls to 1 mV after ln(100) time constants, read to a period of f0
         self.assertAlmostEqual(figures["vos_settle_ns"], math.log(100), delta=0.1)
+
+    def test_drift_of_the_final_value(self):
+        # a ramp of 0.1 mV/ns moves the mean of 16 periods by 0.128 mV against the 16 before
+        self.assertAlmostEqual(self.record(tau=0.5e-9, ramp=1e5)["vos_high_drift_mv"], 0.128, delta=1e-3)
+        self.assertLess(self.record(tau=0.5e-9)["vos_high_drift_mv"], 1e-3)
 
     def test_slower_detector_settles_later(self):
         self.assertAlmostEqual(self.record(tau=0.5e-9)["vos_settle_ns"], 0.5 * math.log(100), delta=0.1)

@@ -114,7 +114,8 @@ and signoff/addit_detector.toml, and every bench of signoff/addit.toml simulates
 
 The whole tripler works at transistor level at every corner, with the drawn core and detector
 extracted. Two binding rows are still missed: the 3f0 output at the upper band edge at slow, and
-the worst HRR of the mismatch run. The Verilog-A model with its bench and the model fault,
+the worst HRR of the mismatch run. The drawn detector's own settling row is missed at tt and slow,
+where Vos follows a step of the drive through the pole of the core's base networks. The Verilog-A model with its bench and the model fault,
 `make model-sweep`, the datasheet and `make datasheet` are not built yet. Each stands in
 signoff/pending with its reason and figure, and CI prints that list after every run. The attempts
 on the missed rows are recorded in doc/attempts/.
