@@ -16,26 +16,22 @@ xbalun inp inn addit_balun_step pin_dbm={pin_dbm} pin_step_dbm={pin_step_dbm} fi
 xreference iref addit_reference
 ven en_source 0 {vdd}
 ren en_source en 200
-xinput vdd 0 inp inn d1p d1n ibin enb addit_input
-xdetector vdd 0 d1p d1n iref en enb vb1 vb2 ibin ibc ibo addit_detector
-xcore vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb ibc enb addit_core
-xoutput vdd 0 c3p c3n outp outn ibo enb addit_output
-xnetwork vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb outp outn ibin ibc ibo enb addit_network
+xdut vdd 0 inp inn outp outn en iref addit
 xload outp outn addit_load
 
 .control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save v(d1p) v(d1n) v(vb1) v(vb2)
+save v(xdut.d1p) v(xdut.d1n) v(xdut.vb1) v(xdut.vb2)
 let fundamental = fin_ghz * 1e9
 let record_step = 1 / (fundamental * 160)
 tran $&record_step 24n 0 0.5p
 linearize
-let d1p = v(d1p)
-let d1n = v(d1n)
-let vb1 = v(vb1)
-let vb2 = v(vb2)
+let d1p = v(xdut.d1p)
+let d1n = v(xdut.d1n)
+let vb1 = v(xdut.vb1)
+let vb2 = v(xdut.vb2)
 let f0 = d1p * 0 + fundamental
 wrdata detector.txt d1p d1n vb1 vb2 f0
 .endc
