@@ -130,7 +130,8 @@ results table is named.
      - tone runs 20 ns and prints hrr_drift_db and p3f0_drift_db, the change against the 16
        periods ending 4 ns earlier. The slow tail of Vos was removed at its source (Design
        failures, slow tail of Vos). Drift is 0.01 to 0.25 dB at the three corners.
-     - the project's row tone_settled (at most 0.3 dB at -5, 0 and +5 dBm, every corner)
+     - the project's rows tone_settled, tone_range_settled and tone_mismatch_settled (HRR) and
+       p3f0_settled and p3f0_band_settled (P3f0), each at most 0.3 dB at every corner
    * - 13
      - wake took its settled reference from the last window of a 30 ns record, and at slow the
        HRR of that window was still rising (28.7 dB at 28 ns, 31.5 dB at 30 ns).

@@ -91,13 +91,16 @@ def build():
 
 def drawn_blocks():
     """Rows of the drawn blocks' own configurations, with their DRC and LVS verdicts."""
-    lines = ["", "| Block | Row | Limit | tt | slow | fast | Unit | DRC | LVS |", "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["", "| Block | Row | Limit | tt | slow | fast | Unit | Status | DRC | LVS |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for cell in ("addit_core", "addit_detector"):
         run = RUN.parent / cell
-        values, report = run / "spec/values.csv", run / "report.json"
-        if not values.exists() or not report.exists():
-            sys.exit(f"{values} or {report} is missing; run signoff run signoff/{cell}.toml first")
+        values, report, table = run / "spec/values.csv", run / "report.json", run / "spec/table.md"
+        for path in (values, report, table):
+            if not path.exists():
+                sys.exit(f"{path} is missing; run signoff run signoff/{cell}.toml first")
         checks = json.loads(report.read_text())["checks"]
+        status = statuses(table.read_text())
         with open(values) as handle:
             rows = list(csv.DictReader(handle))
         for spec in tomllib.loads((ROOT / f"signoff/{cell}.toml").read_text()).get("spec", []):
@@ -107,7 +110,8 @@ def drawn_blocks():
                              if row["row"] == spec["name"] and row["where"].split()[0] == corner]
                 cells.append(f"{worst(spec, at_corner):.4g}" if at_corner else "not run")
             lines.append(f"| {cell} | {spec['name']} | {limit_text(spec)} | {' | '.join(cells)} | "
-                         f"{spec.get('unit', '')} | {checks['drc']['status']} | {checks['lvs']['status']} |")
+                         f"{spec.get('unit', '')} | {status.get(spec['about'], 'not measured')} | "
+                         f"{checks['drc']['status']} | {checks['lvs']['status']} |")
     return lines
 
 
