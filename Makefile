@@ -5,9 +5,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 DRAWN := addit_core addit_detector
+MODULES := $(patsubst model/%.va,build/%.osdi,$(wildcard model/*.va))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim wake sizing test check results blocks layout pictures crossings model-sweep datasheet clean
+.PHONY: sim wake sizing test check results blocks layout pictures crossings model model-sweep datasheet clean
 
 # a missed row makes signoff sim exit non-zero; the summary still fails if a figure is missing
 sim:
@@ -28,7 +29,7 @@ sizing:
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-check: test layout
+check: test layout model
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -66,8 +67,21 @@ crossings: layout
 	grep -h "^row" build/crossings-tone.log build/crossings-blocks.log; \
 	exit $$status
 
-model-sweep datasheet:
-	@echo "make $@ is not built yet; it stands in signoff/pending" >&2; exit 1
+# the Verilog-A blocks; a generic target, because a native build may not load on another CPU
+model: $(MODULES)
+
+build/%.osdi: model/%.va
+	@mkdir -p build
+	openvaf --target_cpu generic $< -o $@
+
+# refits the model at every corner, then sweeps it; writes build/model-sweep and doc/model-sweep.rst
+model-sweep: layout model
+	$(PYTHON) scripts/model_sweep.py
+
+# from the last signoff run and the last model sweep; matplotlib draws the plots
+datasheet:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -32,7 +32,6 @@ let earlier = 4n
 let tstart = tstop - earlier - periods/f0
 
 * the tone bench's integration, with a second window 4 ns earlier for the drift
-option method=trap
 foreach p -5 0 5
   if $p < 0
     set sfx = m5
@@ -44,8 +43,10 @@ foreach p -5 0 5
     end
   end
   alterparam pin = $p
+  * reset restores the netlist's options, so the method is set again after it
   reset
-  tran 0.25p $&tstop $&tstart 0.5p
+  option method=trap
+  tran 0.25p $&tstop $&tstart 0.75p
 
   * uniform grid over whole periods
   linearize v(inp) v(inn) v(d1p) v(d1n) v(xdut.tail) v(xdut.basep) v(xdut.basen) v(xdut.sinke1) v(xdut.sinke2) v(xdut.sinke3) v(xdut.sinke4) v(xdut.sinke5)

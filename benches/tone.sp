@@ -26,6 +26,7 @@ save v(outp) v(outn) v(inp) v(inn) i(vdd) v(xdut.d1p) v(xdut.d1n) v(xdut.vb1) v(
 * the record keeps the last 6 ns, which hold both drift windows
 * gear at 0.5 ps damps the 5f0 line and read HRR up to 0.6 dB low against 0.25 ps, while the
 * trapezoidal rule at 0.5 ps stays within 0.1 dB of gear at 0.25 ps; EN does not switch here
+* 0.75 ps reads HRR 0.05 to 0.17 dB and P3f0 0.03 to 0.05 dB lower than 0.5 ps for a quarter less CPU
 let fundamental = fin_ghz * 1e9
 let stop = tone_ns * 1e-9
 let record_start = stop - 6n
@@ -34,7 +35,7 @@ let window_start = stop - 16 / fundamental
 let before_stop = stop - 4n
 let before_start = before_stop - 16 / fundamental
 option method=trap
-tran $&record_step $&stop $&record_start 0.5p
+tran $&record_step $&stop $&record_start 0.75p
 
 meas tran i_supply avg i(vdd) from=$&window_start to=$&stop
 meas tran i_supply_before avg i(vdd) from=$&before_start to=$&before_stop

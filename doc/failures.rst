@@ -189,6 +189,23 @@ Gear integration damped the fifth harmonic
    (``signoff sim`` runs of the tone bench at 0 dBm with 20 ns records on the design of commit 6b77c33,
    at 0.5 ps with the trapezoidal rule and at 0.25 ps with gear).
 
+Block testbenches integrated with gear after reset
+   The input and core testbenches set the trapezoidal rule once and then ran each drive or offset
+   after ``alterparam`` and ``reset``. ``reset`` restores the netlist's options, so every one of
+   their runs used the gear integration of the sign-off options, which damps the 5f0 line, and took
+   about half again the CPU time of the tone testbench. Both set the method again after each
+   ``reset``. The core's f0 floor at tt moved from 40.71 dB (gear) to 41.13 dB, and the input
+   block's fifth harmonic at slow and 0 dBm from 47.91 to 48.28 dB, both at a 0.75 ps step
+   (``signoff sim`` runs while the model was built on commit d1b8674 and later).
+
+A 0.75 ps step in the tone testbenches
+   The model testbench adds three runs of the core testbench and of the detector testbench, so
+   ``make check`` would have passed the 170 CPU-minutes that a 2-core machine can run in CI.
+   The tone, core and input testbenches now take a 0.75 ps maximum step. Against 0.5 ps the tone
+   testbench read HRR 0.05 dB lower at tt, 0.17 dB at slow, 0.07 dB at fast and 0.06 dB at fast
+   and -5 dBm, and P3f0 0.03 to 0.05 dB lower, for 22 to 30% less CPU time (hand runs of the tt,
+   slow, fast and -5 dBm run folders of the ``make check`` run on commit d1b8674).
+
 Detector settling read against a moving final value
    The detector bench stepped the drive at 6 ns and ended at 14 ns, and its settling time was
    counted against the mean of the last 16 periods. At tt that mean still moved by 0.47 mV against
@@ -225,3 +242,27 @@ Extraction merges matched units
    instance whatever the size, so the extracted quad sees about 1.4 times the offset that the drawn
    units would. The mismatch row is judged on that extraction (doc/attempts/hrr_mismatch.rst).
 
+
+Model
+-----
+
+Tank phases fitted into the wrong element
+   The first fit turned the capacitances at C3 and at the output until the model's 3f0 phases
+   matched the transistors'. The transistors' 3f0 at C3 leads the model's by about 70 degrees,
+   which no positive capacitance gives, because the core's emitter network and device delays, not
+   the tank, set that phase. The fit left C3 at its bound and the other figures swung with the
+   detuned tank. Both capacitances are now fixed to put the model's tanks where the network tunes
+   the drawn ones, and the 3f0 phases are not held.
+
+Output feedthrough retuned the interstage tank
+   To carry the f0 that reaches the output, a base-collector capacitance was fitted across the
+   output pair. The fit needed up to 100 fF, which retuned the C3 tank, and the 3f0 at C3 swung by
+   a factor of three between runs. The output pair's gain at f0 over its gain at 3f0 (-11 dB at tt)
+   turned out to be that of a nearly linear stage, so the pair is now a transconductance that
+   compresses at a fitted current, with its DC current kept apart.
+
+Rail current overshoots after EN
+   With no drive, the rail current rises to 22 mA about 9 ns after EN at tt and then falls to
+   19.3 mA over the next 10 ns, so a fit to a settled value never settled within the record. The
+   bias start-up is fitted to the rise to the first peak, and its shape (a delay of about 4 ns and
+   a rise of about 3 ns) is that of a bias that feeds itself, which two plain poles did not give.

@@ -82,7 +82,12 @@ def build():
                 cells.append("not held")
             else:
                 cells.append("not run")
-        views = [view] if mine else ["none"]
+        if not mine:
+            views = ["none"]
+        elif spec["figure"].startswith("model."):
+            views = [f"model against {view}" if spec["name"] == "model_agreement" else "model"]
+        else:
+            views = [view]
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(spec)} | {' | '.join(cells)} | {spec.get('unit', '')} | "
                      f"{', '.join(views)} | {status.get(spec['about'], 'not measured').replace(' on the schematic', '')} |")

@@ -1,0 +1,283 @@
+"""Model testbench: fits the Verilog-A model from the block testbenches at one corner, then runs the
+model and the transistor macro in the tone testbench and prints how far they part."""
+
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from measure import detector, tone
+from measure.model import (Knob, bias_start, calibrate, detector_line, envelope_time_constant,
+                           read_figures, read_record, tone_phasors)
+from measure.spectrum import analyse
+from measure.waveform import MeasurementError, whole_periods
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BLOCK_INCLUDE = re.compile(r"^\.include\s+(spice/addit_(input|core|detector|output)\.spice|build/extracted/\S+)\s*$",
+                           re.IGNORECASE)
+MODULES = ("input", "core", "detector", "output")
+KIT_OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+F0 = 12.5e9
+RANGE_DBM = (-5, -2.5, 0, 2.5, 5)
+
+CORE_FIGURES = ["vos_mv", "a_d1_v", "c3_f3_mv", "c3_f5_mv", "core_null_mv", "f0_slope_uv_per_mv",
+                "f0_floor_db", "d1_deg", "c3_f3_deg", "out_f3_deg", "out_f0_gain_db", "out_f3_gain_db",
+                "p_dc_mw"]
+
+# first guesses; every one is refitted but the output capacitances of the core and the output
+# pair, which put the model's 3f0 tanks at 39 GHz as the network tunes the drawn ones at tt
+START = {
+    "input": {"i_tail": 4.2e-3, "v_limit": 0.13, "c_d1": 146e-15},
+    "core": {"nu": 1.1, "i_third": 0.8e-3, "i_fifth": 0.17e-3, "c_feed": 0.86e-15, "c_c3": 71e-15,
+             "i_tail": 6.3e-3},
+    "detector": {"tau_bias": 1e-9, "tau_envelope": 1.5e-9, "i_rest": 2e-3},
+    "output": {"g_m": 30e-3, "i_limit": 20e-3, "i_bias": 8e-3, "c_out": 80e-15},
+}
+
+
+class Runner:
+    """Writes and runs the decks of one corner, each in its own folder under the run's."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = pathlib.Path(folder), header, netlist
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        lines += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi" for name in KIT_OSDI]
+        lines += [f"osdi {ROOT}/build/addit_{name}.osdi" for name in MODULES]
+        for name in MODULES:
+            if not (ROOT / f"build/addit_{name}.osdi").exists():
+                raise MeasurementError(f"build/addit_{name}.osdi is missing; make model builds it")
+        self.spiceinit = "\n".join(lines) + "\n"
+
+    def cells(self, model):
+        if model:
+            return [ROOT / "spice/addit_model.spice", model]
+        return [pathlib.Path(self.netlist), ROOT / "build/extracted/addit_detector.spice",
+                ROOT / "spice/addit_input.spice", ROOT / "spice/addit_output.spice"]
+
+    def run(self, name, deck, model=None, parameters=None):
+        """Runs benches/DECK with the transistor cells, or with the model whose cards are in the
+        file `model`, and returns the run's folder."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = (ROOT / "benches" / deck).read_text().splitlines()
+        body = []
+        for line in lines[1:]:
+            if BLOCK_INCLUDE.match(line.strip()):
+                continue
+            include = re.match(r"^\.include\s+(\S+)\s*$", line.strip(), re.IGNORECASE)
+            if include:
+                line = f".include {ROOT / include.group(1)}"
+            if parameters and line.lower().startswith(".param"):
+                for key, value in parameters.items():
+                    line = re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
+            body.append(line)
+        cells = [f".include {path}" for path in self.cells(model)]
+        text = "\n".join([lines[0], f".include {self.header}"] + cells + body) + "\n"
+        (folder / "run.sp").write_text(text)
+        (folder / ".spiceinit").write_text(self.spiceinit)
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        output = (folder / "run.log").read_text()
+        failed = [line for line in output.splitlines()
+                  if line.startswith(("Error", "error:")) or "Timestep too small" in line]
+        if done.returncode != 0 or failed:
+            raise MeasurementError(f"{folder}: ngspice failed ({failed[0] if failed else done.returncode})")
+        return folder
+
+
+def model_cards(parameters, constants):
+    cards = []
+    for name in MODULES:
+        values = {**constants.get(name, {}), **parameters[name]}
+        text = " ".join(f"{key}={value:.8g}" for key, value in values.items())
+        cards.append(f".model addit_{name}_fit addit_{name}_va {text}")
+    return "\n".join(cards) + "\n"
+
+
+def output_figures(path):
+    """HRR, the 3f0 output and their change over the last 4 ns of a tone record, with the drive and
+    Vos; reads the tone testbench's record or the core testbench's run at the macro's own Vos."""
+    names = ["outp", "outn", "d1p", "d1n", "vb1", "vb2", "f0"]
+    time, record = read_record(path, names)
+    f0 = record["f0"][0]
+    if np.ptp(record["f0"]) != 0:
+        raise MeasurementError(f"{path}: the f0 column is not constant")
+    first, last = whole_periods(time, f0, tone.PERIODS)
+    earlier = whole_periods(time, f0, tone.PERIODS, end=time[last - 1] - tone.DRIFT_SECONDS)
+    output = record["outp"] - record["outn"]
+    now = analyse(output[first:last], tone.PERIODS)
+    before = analyse(output[earlier[0]:earlier[1]], tone.PERIODS)
+
+    def to_f0(result):
+        return 20 * math.log10(result["lines"][3] / result["lines"][1])
+
+    figures = {"hrr_db": now["hrr_db"], "p3f0_dbm": now["p3f0_dbm"], "hrr_worst_order": now["worst"],
+               "hrr_drift_db": abs(now["hrr_db"] - before["hrr_db"]),
+               "p3f0_drift_db": abs(now["p3f0_dbm"] - before["p3f0_dbm"]),
+               "hrr_f0_db": to_f0(now), "hrr_f0_drift_db": abs(to_f0(now) - to_f0(before)),
+               "vos_mv": float(np.mean(record["vb1"][first:last] - record["vb2"][first:last])) * 1e3,
+               "a_d1_v": tone.line(record["d1p"][first:last] - record["d1n"][first:last], 1)}
+    for order, amplitude in now["lines"].items():
+        figures[f"line{order}_mv"] = amplitude * 1e3
+    return figures
+
+
+def tone_figures(folder):
+    """The figures of one run of the tone testbench."""
+    return {**output_figures(folder / "tone.txt"), **read_figures(folder / "run.log", ["p_dc_mw"])}
+
+
+def transistor_targets(runner):
+    """The block testbenches with the transistor cells, and what the model must match. The core
+    testbench's run at the macro's own Vos is the macro in the tone testbench's surroundings (the
+    same balun, load, reference, enable, record and integration), so it is also the transistors' tone."""
+    folder = runner.run("transistor/core_block", "core_block.sp")
+    core = read_figures(folder / "run.log", CORE_FIGURES)
+    transistor = {**output_figures(folder / "core_tone.txt"), "p_dc_mw": core["p_dc_mw"]}
+    folder = runner.run("transistor/detector_block", "detector_block.sp")
+    step = detector.measure(folder / "detector.txt")
+    time, record = read_record(folder / "detector.txt", ["d1p", "d1n", "vb1", "vb2"])
+    tau_envelope, _ = envelope_time_constant(time, record["vb1"] - record["vb2"], F0, detector.STEP_SECONDS)
+    folder = runner.run("transistor/bias_block", "bias_block.sp")
+    time, record = read_record(folder / "bias.txt", ["en", "supply"])
+    tau_bias, seed = bias_start(time, record["en"], record["supply"])
+    return core, transistor, step, tau_envelope, (tau_bias, seed)
+
+
+def fit(runner, core, step, tau_envelope, start):
+    """Model parameters of this corner: the detector and bias directly from the records, the rest by
+    matching the model's core and detector testbenches to the transistors'."""
+    line = detector_line([(step["a_low_v"], step["vos_low_mv"] * 1e-3), (core["a_d1_v"], core["vos_mv"] * 1e-3),
+                          (step["a_high_v"], step["vos_high_mv"] * 1e-3)])
+    constants = {"core": {"a_null": core["a_d1_v"]},
+                 "detector": {**line, "tau_envelope": tau_envelope, "tau_bias": start[0], "seed": start[1]}}
+    floor_mv = core["c3_f3_mv"] / 10 ** (core["f0_floor_db"] / 20)
+    knobs = {
+        "a_d1_v": Knob("input.i_tail", START["input"]["i_tail"], core["a_d1_v"]),
+        "a_ratio": Knob("input.v_limit", START["input"]["v_limit"], step["a_high_v"] / step["a_low_v"],
+                        slope=0.5, low=5e-3, high=2.0),
+        "d1_deg": Knob("input.c_d1", START["input"]["c_d1"], core["d1_deg"], kind="linear", slope=-2e14,
+                       low=0, high=1e-12, largest=50e-15),
+        "c3_f3_mv": Knob("core.i_third", START["core"]["i_third"], core["c3_f3_mv"]),
+        "c3_f5_mv": Knob("core.i_fifth", START["core"]["i_fifth"], core["c3_f5_mv"]),
+        "slope_ratio": Knob("core.nu", START["core"]["nu"], core["f0_slope_uv_per_mv"] / core["c3_f3_mv"],
+                            low=0.1, high=10),
+        "floor_mv": Knob("core.c_feed", START["core"]["c_feed"], floor_mv),
+        "core_null_mv": Knob("core.vos_null", core["core_null_mv"] * 1e-3, core["core_null_mv"],
+                             kind="linear", slope=1e3, low=0.02, high=0.6, largest=0.02),
+        "out_f3_gain": Knob("output.g_m", START["output"]["g_m"], 10 ** (core["out_f3_gain_db"] / 20),
+                            slope=0.7),
+        "out_gain_ratio": Knob("output.i_limit", START["output"]["i_limit"],
+                               10 ** ((core["out_f0_gain_db"] - core["out_f3_gain_db"]) / 20),
+                               slope=0.5, low=1e-3, high=1.0),
+    }
+    tolerance = {name: 0.01 for name in knobs}
+    tolerance.update({"a_ratio": 0.003, "d1_deg": 1.0, "core_null_mv": 0.3, "slope_ratio": 0.02, "floor_mv": 0.03,
+                      "c3_f5_mv": 0.02, "out_gain_ratio": 0.02})
+    state = {"shift": 0.0, "count": 0}
+
+    def parameters_of(values):
+        parameters = {name: dict(START[name]) for name in MODULES}
+        parameters["detector"].pop("tau_bias")
+        parameters["detector"].pop("tau_envelope")
+        for key, value in values.items():
+            block, name = key.split(".")
+            parameters[block][name] = value
+        return parameters
+
+    def simulate(values):
+        state["count"] += 1
+        cards = runner.folder / f"fit/{state['count']:02d}.spice"
+        cards.parent.mkdir(parents=True, exist_ok=True)
+        cards.write_text(model_cards(parameters_of(values), constants))
+        name = f"fit/{state['count']:02d}"
+        model = read_figures(runner.run(f"{name}_core", "core_block.sp", cards,
+                                        {"vos_shift_mv": f"{state['shift']:.4f}"}) / "run.log", CORE_FIGURES)
+        # hold the model core at the transistors' Vos, whatever the model detector gives
+        own = model["vos_mv"] - state["shift"]
+        state["shift"] = core["vos_mv"] - own
+        steps = detector.measure(runner.run(f"{name}_detector", "detector_block.sp", cards) / "detector.txt")
+        model["a_ratio"] = steps["a_high_v"] / steps["a_low_v"]
+        model["floor_mv"] = model["c3_f3_mv"] / 10 ** (model["f0_floor_db"] / 20)
+        model["out_f3_gain"] = 10 ** (model["out_f3_gain_db"] / 20)
+        model["out_gain_ratio"] = 10 ** ((model["out_f0_gain_db"] - model["out_f3_gain_db"]) / 20)
+        model["slope_ratio"] = model["f0_slope_uv_per_mv"] / model["c3_f3_mv"]
+        return model
+
+    values, figures, residual, count = calibrate(knobs, simulate, tolerance, iterations=12)
+    return parameters_of(values), constants, figures, residual, count
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    runner = Runner(folder, header, netlist)
+
+    core, transistor, step, tau_envelope, start = transistor_targets(runner)
+    parameters, constants, fitted, residual, count = fit(runner, core, step, tau_envelope, start)
+
+    # supply current: the rest of the transistors' rail current goes to the detector module
+    cards = runner.folder / "addit_model_params.spice"
+    cards.write_text(model_cards(parameters, constants))
+    model = tone_figures(runner.run("model/tone", "tone.sp", cards))
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.5"))
+    parameters["detector"]["i_rest"] += (transistor["p_dc_mw"] - model["p_dc_mw"]) * 1e-3 / supply
+    cards.write_text(model_cards(parameters, constants))
+    (runner.folder / "fit.json").write_text(json.dumps(
+        {"corner": os.environ.get("SIGNOFF_CORNER"), "parameters": parameters, "constants": constants,
+         "transistor_targets": {**core, **step, "tau_envelope_s": tau_envelope, "tau_bias_s": start[0],
+                                "seed": start[1]},
+         "model_at_fit": fitted, "residual": residual, "runs": count}, indent=1))
+
+    ranged = {}
+    for level in RANGE_DBM:
+        name = "model/tone" if level == 0 else f"model/tone_{level:+g}dbm"
+        if level == 0:
+            ranged[level] = tone_figures(runner.run(name, "tone.sp", cards))
+        else:
+            ranged[level] = tone_figures(runner.run(name, "tone.sp", cards, {"pin_dbm": level}))
+    model = ranged[0]
+
+    figures = {
+        "hrr_f0_error_db": abs(model["hrr_f0_db"] - transistor["hrr_f0_db"]),
+        "hrr_f0_model_db": model["hrr_f0_db"],
+        "hrr_f0_transistor_db": transistor["hrr_f0_db"],
+        "hrr_f0_drift_db": max(model["hrr_f0_drift_db"], transistor["hrr_f0_drift_db"]),
+        "hrr_range_db": min(result["hrr_db"] for result in ranged.values()),
+        "hrr_range_drift_db": max(result["hrr_drift_db"] for result in ranged.values()),
+        "hrr_model_db": model["hrr_db"],
+        "hrr_transistor_db": transistor["hrr_db"],
+        "hrr_error_db": abs(model["hrr_db"] - transistor["hrr_db"]),
+        "p3f0_model_dbm": model["p3f0_dbm"],
+        "p3f0_transistor_dbm": transistor["p3f0_dbm"],
+        "p3f0_error_db": abs(model["p3f0_dbm"] - transistor["p3f0_dbm"]),
+        "p3f0_drift_db": max(model["p3f0_drift_db"], transistor["p3f0_drift_db"]),
+        "vos_model_mv": model["vos_mv"],
+        "vos_transistor_mv": transistor["vos_mv"],
+        "a_d1_model_v": model["a_d1_v"],
+        "a_d1_transistor_v": transistor["a_d1_v"],
+        "fit_residual": residual,
+        "fit_runs": count,
+    }
+    for level, result in ranged.items():
+        figures[f"hrr_model_db_{level:+g}dbm".replace("+", "p").replace("-", "m").replace(".", "p")] = result["hrr_db"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

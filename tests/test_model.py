@@ -1,0 +1,152 @@
+import math
+import pathlib
+import tempfile
+import unittest
+
+import numpy as np
+
+from measure.model import (Knob, bias_start, calibrate, detector_line,
+                           envelope_time_constant, read_figures, tone_phasors)
+from measure.waveform import MeasurementError
+
+F0 = 12.5e9
+STEP = 0.5e-12
+PERIOD = round(1 / (F0 * STEP))
+
+
+def vos_step(tau, before=0.157, after=0.245, step_time=6e-9, stop=24e-9, ripple=2e-3):
+    time = np.arange(round(stop / STEP) + 1) * STEP
+    vos = np.where(time < step_time, before,
+                   after + (before - after) * np.exp(-(time - step_time) / tau))
+    return time, vos + ripple * np.cos(2 * 2 * math.pi * F0 * time)
+
+
+class ReadFigures(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".log", delete=False)
+        handle.write(text)
+        handle.close()
+        return handle.name
+
+    def test_reads_named_figures(self):
+        path = self.write("Note: x\nvos_mv = 215.7\na_d1_v = 7.5e-01\nother = 3\n")
+        self.assertEqual(read_figures(path, ["vos_mv", "a_d1_v"]), {"vos_mv": 215.7, "a_d1_v": 0.75})
+
+    def test_refuses_missing_figure(self):
+        path = self.write("vos_mv = 215.7\n")
+        with self.assertRaises(MeasurementError):
+            read_figures(path, ["vos_mv", "a_d1_v"])
+
+    def test_refuses_garbled_figure(self):
+        path = self.write("vos_mv = 21x5\na_d1_v = 0.75\n")
+        with self.assertRaises(MeasurementError):
+            read_figures(path, ["vos_mv", "a_d1_v"])
+
+    def test_refuses_missing_file(self):
+        with self.assertRaises(MeasurementError):
+            read_figures(pathlib.Path(tempfile.gettempdir()) / "no_such_run.log", ["vos_mv"])
+
+
+class Records(unittest.TestCase):
+    def test_envelope_time_constant(self):
+        for tau in (0.8e-9, 1.5e-9, 2.5e-9):
+            time, vos = vos_step(tau)
+            found, step = envelope_time_constant(time, vos, F0, 6e-9)
+            self.assertAlmostEqual(found / tau, 1, delta=0.03)
+            self.assertAlmostEqual(step, 0.088, delta=0.001)
+
+    def test_envelope_step_down_and_truncated(self):
+        time, vos = vos_step(1.2e-9, before=0.245, after=0.157)
+        found, step = envelope_time_constant(time, vos, F0, 6e-9)
+        self.assertAlmostEqual(found / 1.2e-9, 1, delta=0.03)
+        self.assertLess(step, 0)
+        with self.assertRaises(MeasurementError):
+            envelope_time_constant(time[:round(8e-9 / STEP)], vos[:round(8e-9 / STEP)], F0, 6e-9)
+
+    def test_bias_start(self):
+        for tau, seed in ((0.9e-9, 2e-3), (0.4e-9, 0.05)):
+            time = np.arange(2001) * 10e-12
+            enable = np.where(time < 1e-9, 0.0, 1.5)
+            grown = seed * np.exp((1 + seed) * np.clip(time - 1e-9, 0, None) / tau)
+            share = (grown - seed) / (1 + grown)
+            supply = 1e-6 + 22e-3 * share * np.exp(-np.clip(time - 12e-9, 0, None) / 3e-9)
+            found, found_seed = bias_start(time, enable, supply)
+            self.assertAlmostEqual(found / tau, 1, delta=0.03)
+            self.assertAlmostEqual(math.log(found_seed / seed), 0, delta=0.1)
+
+    def test_bias_refuses_rising_or_no_enable(self):
+        time = np.arange(2001) * 10e-12
+        enable = np.where(time < 1e-9, 0.0, 1.5)
+        with self.assertRaises(MeasurementError):
+            bias_start(time, enable, 1e-3 * time / time[-1])
+        with self.assertRaises(MeasurementError):
+            bias_start(time, np.zeros_like(time), 1e-3 * np.ones_like(time))
+
+    def test_tone_phasors_recover_lines(self):
+        count = 16 * PERIOD
+        time = np.arange(count + 3 * PERIOD) * STEP
+        phase = 2 * math.pi * F0 * time
+        c3 = 0.012 * np.cos(phase + 1.0) + 0.29 * np.cos(3 * phase - 0.4) + 0.004 * np.cos(5 * phase + 2.0)
+        result = tone_phasors(time, {"c3": c3}, F0)["c3"]
+        end_phase = 2 * math.pi * F0 * time[-count]
+        for order, amplitude, angle in ((1, 0.012, 1.0), (3, 0.29, -0.4), (5, 0.004, 2.0)):
+            self.assertAlmostEqual(abs(result[order]), amplitude, delta=amplitude * 1e-6)
+            expected = (angle + order * end_phase + math.pi) % (2 * math.pi) - math.pi
+            self.assertAlmostEqual(np.angle(result[order]), expected, delta=1e-6)
+        with self.assertRaises(MeasurementError):
+            tone_phasors(time[:5 * PERIOD], {"c3": c3[:5 * PERIOD]}, F0)
+
+
+class Detector(unittest.TestCase):
+    def test_line_through_three_points(self):
+        def vos(a):
+            return 0.2155 + 0.338 * (a - 0.75) + 0.09 * (a - 0.75) ** 2
+        points = [(0.585, vos(0.585)), (0.75, vos(0.75)), (0.846, vos(0.846))]
+        for order in (points, points[::-1]):
+            line = detector_line(order)
+            self.assertAlmostEqual(line["a_zero"], 0.75)
+            self.assertAlmostEqual(line["vos_zero"], 0.2155, places=9)
+            self.assertAlmostEqual(line["vos_slope"], 0.338, places=9)
+            self.assertAlmostEqual(line["vos_curve"], 0.09, places=8)
+
+    def test_line_refuses_repeated_drive(self):
+        with self.assertRaises(MeasurementError):
+            detector_line([(0.75, 0.2), (0.75, 0.21), (0.85, 0.24)])
+
+
+class Calibration(unittest.TestCase):
+    def test_recovers_known_coefficients(self):
+        # a stand-in for the model: a power law, a cross-coupled power law and a straight line
+        truth = {"gain": 3.2e-3, "knee": 0.07, "cap": 120e-15}
+
+        def simulate(values):
+            return {"third": 150 * values["gain"] ** 1.1 * (values["knee"] / 0.07) ** 0.2,
+                    "ratio": 2.0 * (values["knee"] / 0.1) ** 0.4,
+                    "phase": 40 - 2.5e14 * values["cap"]}
+
+        target = simulate(truth)
+        knobs = {"third": Knob("gain", 1e-3, target["third"]),
+                 "ratio": Knob("knee", 0.2, target["ratio"], slope=0.5),
+                 "phase": Knob("cap", 50e-15, target["phase"], kind="linear", slope=-1e14)}
+        tolerance = {"third": 1e-4, "ratio": 1e-4, "phase": 1e-3}
+        values, figures, residual, count = calibrate(knobs, simulate, tolerance, iterations=20)
+        self.assertLessEqual(residual, 1)
+        for name in truth:
+            self.assertAlmostEqual(values[name] / truth[name], 1, delta=2e-3)
+
+    def test_unreachable_target_reports_residual(self):
+        knobs = {"level": Knob("gain", 1.0, 5.0, low=0.5, high=2.0)}
+        values, _, residual, count = calibrate(knobs, lambda v: {"level": v["gain"]}, {"level": 0.01},
+                                               iterations=4)
+        self.assertGreater(residual, 1)
+        self.assertEqual(values["gain"], 2.0)
+        self.assertEqual(count, 4)
+
+    def test_refuses_missing_model_figure(self):
+        knobs = {"level": Knob("gain", 1.0, 2.0)}
+        with self.assertRaises(MeasurementError):
+            calibrate(knobs, lambda v: {"other": 1.0}, {"level": 0.01}, iterations=3)
+
+
+if __name__ == "__main__":
+    unittest.main()

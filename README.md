@@ -78,12 +78,17 @@ Two commands set up and check everything, from a clone with the tools below on t
 
 Other targets: `make wake` prints the wake-up settling time at a corner, `make layout` draws
 addit_core and addit_detector with their gdstk scripts into build/layout and extracts both,
-`make blocks` runs the four block testbenches at every corner (signoff run skips those that no
-row names), `make crossings` runs the block testbenches and a tone at the crossings of the
+`make model` compiles the Verilog-A model of the four blocks into build/, `make model-sweep` fits
+the model at every corner and sweeps it over input power (-10 to +8 dBm) and frequency (11 to
+14 GHz) with a wake-up, beside transistor points (build/model-sweep, doc/model-sweep.rst),
+`make datasheet` writes doc/datasheet.rst and its plots from the last `signoff run` and the last
+model sweep, `make blocks` runs the four block testbenches at every corner (signoff run skips those
+that no row names), `make crossings` runs the block testbenches and a tone at the crossings of the
 specification's ranges that its corners leave out (outside CI; the figures are in
 doc/crossings.rst), `make sizing` regenerates the npn13G2 gm/IC and fT tables in sizing/, and
-`make results` rewrites the table above from the last `signoff run`. `make model-sweep` and
-`make datasheet` are not built yet and stop with an error that says so.
+`make results` rewrites the table above from the last `signoff run`.
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Ports
 
@@ -101,7 +106,9 @@ doc/crossings.rst), `make sizing` regenerates the npn13G2 gm/IC and fT tables in
 |---|---|
 | ngspice 45 with the kit's OSDI models | every simulation |
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | device models |
-| Python 3 with NumPy | measurements, sizing tables, results table |
+| Python 3 with NumPy | measurements, the model's fit, sizing tables, results table |
+| OpenVAF | compiles the Verilog-A model of model/ for ngspice |
+| matplotlib | the datasheet's plots (`make datasheet` installs it when missing) |
 | gdstk and KLayout's Python module (with the kit's PCells) | the layout scripts in layout/ |
 | GNU make | the commands above |
 | `signoff` | the project's sign-off command; it runs every bench at the specification's corners and holds each figure to its row |
@@ -123,16 +130,19 @@ and signoff/addit_detector.toml, and every bench of signoff/addit.toml simulates
 ## Pending
 
 The whole tripler works at transistor level at every corner, with the drawn core and detector
-extracted. Two binding rows are still missed: the 3f0 output at the upper band edge at slow, and
-the worst HRR of the mismatch run. The drawn detector's own settling row is missed at tt and slow,
-where Vos follows a step of the drive through the pole of the core's base networks. The Verilog-A model with its bench and the model fault,
-`make model-sweep`, the datasheet and `make datasheet` are not built yet. Each stands in
-signoff/pending with its reason and figure, and CI prints that list after every run. The attempts
-on the missed rows are recorded in doc/attempts/.
+extracted, and its Verilog-A model agrees with the transistors at every corner. Two binding rows
+are still missed: the 3f0 output at the upper band edge at slow, and the worst HRR of the mismatch
+run. The drawn detector's own settling row is missed at tt and slow, where Vos follows a step of
+the drive through the pole of the core's base networks. Each stands in signoff/pending with its
+reason and figure, and CI prints that list after every run. The attempts on the missed rows are
+recorded in doc/attempts/. The model's stretch row on HRR from -5 to +5 dBm is printed and missed
+at -5 dBm.
 
 ## Documents
 
-The documents sit beside the sources under doc/. Design review holds the findings of the reviews
-and the tests that cover them, Design failures the failures met so far with their causes and
-fixes, Crossings the runs at the crossings of the specification's ranges, and doc/attempts/ the
-attempts on each row still missed.
+The documents sit beside the sources under doc/. The datasheet gives the pins, the operating
+conditions, the figures of the last sign-off run and the model's curves. The behavioural model
+describes the Verilog-A model, its equations and its fit, and Model sweeps records the long sweeps
+on it. Design review holds the findings of the reviews and the tests that cover them, Design
+failures the failures met so far with their causes and fixes, Crossings the runs at the crossings
+of the specification's ranges, and doc/attempts/ the attempts on each row still missed.
