@@ -75,8 +75,9 @@ build/%.osdi: model/%.va
 	openvaf --target_cpu generic $< -o $@
 
 # refits the model at every corner, then sweeps it; writes build/model-sweep and doc/model-sweep.rst
+# JOBS=N holds the sweep to N simulations at once (default: one per core)
 model-sweep: layout model
-	$(PYTHON) scripts/model_sweep.py
+	$(PYTHON) scripts/model_sweep.py $(if $(JOBS),--jobs $(JOBS))
 
 # from the last signoff run and the last model sweep; matplotlib draws the plots
 datasheet:

@@ -23,7 +23,7 @@ xload outp outn addit_load
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save v(xdut.d1p) v(xdut.d1n) v(xdut.vb1) v(xdut.vb2)
+save v(xdut.d1p) v(xdut.d1n) v(xdut.vb1) v(xdut.vb2) v(xdut.c3p) v(xdut.c3n)
 let fundamental = fin_ghz * 1e9
 let record_step = 1 / (fundamental * 160)
 tran $&record_step 24n 0 0.5p
@@ -32,7 +32,9 @@ let d1p = v(xdut.d1p)
 let d1n = v(xdut.d1n)
 let vb1 = v(xdut.vb1)
 let vb2 = v(xdut.vb2)
+let c3p = v(xdut.c3p)
+let c3n = v(xdut.c3n)
 let f0 = d1p * 0 + fundamental
-wrdata detector.txt d1p d1n vb1 vb2 f0
+wrdata detector.txt d1p d1n vb1 vb2 c3p c3n f0
 .endc
 .end

@@ -156,9 +156,11 @@ results table is named.
        the load). The core bench moves Vos by a source between the drawn detector and the core;
        at zero offset it gives 7.57 mV of f0 at C3 at 66.4 degrees against the drive, where tone
        gives 7.52 mV at 65.0 degrees (tt, commit 8e50d48), and it finds the core's own null from
-       a second run 2 mV higher.
+       a second run 2 mV higher. The model carries f0 as a term in phase with the drive that
+       grows with the distance of Vos from the null, fitted to that null and slope, and a
+       quadrature feedthrough fitted to the floor (Behavioural model).
      - core_block (vos_mv, c3_f0_mv, c3_f0_deg, core_null_mv) against tone (vos_mv, a_d1_v,
-       c3_f0_mv, c3_f0_deg); the row core_f0_floor of signoff/addit_core.toml
+       c3_f0_mv, c3_f0_deg); the row core_f0_floor of signoff/addit_core.toml; model_agreement
    * - 16
      - The input pair's VCE peaked at 1.91 V at fast and +5 dBm, against a BVCEO of 1.4 V
        minimum and 1.6 V typical.

@@ -29,7 +29,11 @@ Tripler core (addit_core_va)
 
    A_t = A_null · (Vos / Vos_null)^nu,   u = v(D1P, D1N) / A_t,
 
-   i(C3P) - i(C3N) = b · (I_3 (4u³ - 3u) + I_5 (16u⁵ - 20u³ + 5u)) + C_ft · d v(D1P, D1N)/dt.
+   i(C3P) - i(C3N) = b · (A_t / A_null)^mu · (I_3 (4u³ - 3u) + I_5 (16u⁵ - 20u³ + 5u))
+   + C_ft · d v(D1P, D1N)/dt.
+
+   The factor (A_t / A_null)^mu carries what Eq. 7 leaves out: a smaller drive steers less of the
+   tail current, so the transistors' 3f0 grows with A (as A^1.6 at tt) even with the bias tuned.
 
    For a drive of amplitude A, 4u³ - 3u gives I_3 r³ at 3f0 and 3 I_3 r (r² - 1) at f0, with
    r = A / A_t. The f0 term is in phase with the drive and grows with the distance of Vos from the
@@ -67,8 +71,8 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
    it. Its run at the detector's own Vos is the macro in the tone testbench's surroundings, with
    the same balun, load, reference, enable, record and integration, so it is also the transistor
    tone against which the model is judged.
-2. The detector testbench steps the drive from -5 to +5 dBm. It gives A and Vos at both levels and
-   the time constant of Vos, from a straight line through the logarithm of the per-period Vos
+2. The detector testbench steps the drive from -5 to +5 dBm. It gives A, Vos and 3f0 at C3 at both
+   levels and the time constant of Vos, from a straight line through the logarithm of the per-period Vos
    between half the step and 3 mV from its final value.
 3. The bias testbench (benches/bias_block.sp) raises EN with no drive and records the rail
    current. The times to 50% and 90% of its first peak give tau_b and s.
@@ -110,6 +114,10 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
    * - nu
      - change of f0 at C3 per mV of Vos, over 3f0 at C3
      - core
+     - 2%
+   * - mu
+     - 3f0 at C3 at +5 dBm over 3f0 at C3 at -5 dBm
+     - detector
      - 2%
    * - C_ft
      - f0 at C3 that no Vos removes

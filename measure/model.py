@@ -147,6 +147,19 @@ def tone_phasors(time, columns, f0, periods=16):
     return result
 
 
+def line_before_and_after(time, values, f0, order, step_time, periods=16):
+    """Amplitude of harmonic `order` over the last whole periods before `step_time` and over the
+    last whole periods of the record."""
+    period = period_samples(uniform_step(time), f0)
+    count = period * periods
+    before = int(np.searchsorted(time, step_time - 1e-15))
+    if before < count or len(time) - before < count:
+        raise MeasurementError(f"fewer than {periods} periods on one side of the step")
+    phase = 2 * math.pi * order * np.arange(count) / period
+    return tuple(float(2 * abs(np.mean(window * np.exp(-1j * phase))))
+                 for window in (values[before - count:before], values[-count:]))
+
+
 def read_record(path, names):
     time, columns = read_wrdata(path, names)
     return time, dict(zip(names, columns))

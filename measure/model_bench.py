@@ -13,7 +13,7 @@ import numpy as np
 
 from measure import detector, tone
 from measure.model import (Knob, bias_start, calibrate, detector_line, envelope_time_constant,
-                           read_figures, read_record, tone_phasors)
+                           line_before_and_after, read_figures, read_record)
 from measure.spectrum import analyse
 from measure.waveform import MeasurementError, whole_periods
 
@@ -33,7 +33,7 @@ CORE_FIGURES = ["vos_mv", "a_d1_v", "c3_f3_mv", "c3_f5_mv", "core_null_mv", "f0_
 # pair, which put the model's 3f0 tanks at 39 GHz as the network tunes the drawn ones at tt
 START = {
     "input": {"i_tail": 4.2e-3, "v_limit": 0.13, "c_d1": 146e-15},
-    "core": {"nu": 1.1, "i_third": 0.8e-3, "i_fifth": 0.17e-3, "c_feed": 0.86e-15, "c_c3": 71e-15,
+    "core": {"nu": 1.1, "mu": 2.5, "i_third": 0.8e-3, "i_fifth": 0.17e-3, "c_feed": 0.86e-15, "c_c3": 71e-15,
              "i_tail": 6.3e-3},
     "detector": {"tau_bias": 1e-9, "tau_envelope": 1.5e-9, "i_rest": 2e-3},
     "output": {"g_m": 30e-3, "i_limit": 20e-3, "i_bias": 8e-3, "c_out": 80e-15},
@@ -134,6 +134,14 @@ def tone_figures(folder):
     return {**output_figures(folder / "tone.txt"), **read_figures(folder / "run.log", ["p_dc_mw"])}
 
 
+def third_ratio(time, record):
+    """3f0 at C3 at +5 dBm over 3f0 at C3 at -5 dBm, from the detector testbench's record."""
+    low, high = line_before_and_after(time, record["c3p"] - record["c3n"], F0, 3, detector.STEP_SECONDS)
+    if low <= 0:
+        raise MeasurementError("no 3f0 at C3 before the drive steps")
+    return high / low
+
+
 def transistor_targets(runner):
     """The block testbenches with the transistor cells, and what the model must match. The core
     testbench's run at the macro's own Vos is the macro in the tone testbench's surroundings (the
@@ -143,8 +151,9 @@ def transistor_targets(runner):
     transistor = {**output_figures(folder / "core_tone.txt"), "p_dc_mw": core["p_dc_mw"]}
     folder = runner.run("transistor/detector_block", "detector_block.sp")
     step = detector.measure(folder / "detector.txt")
-    time, record = read_record(folder / "detector.txt", ["d1p", "d1n", "vb1", "vb2"])
+    time, record = read_record(folder / "detector.txt", ["d1p", "d1n", "vb1", "vb2", "c3p", "c3n"])
     tau_envelope, _ = envelope_time_constant(time, record["vb1"] - record["vb2"], F0, detector.STEP_SECONDS)
+    step["third_ratio"] = third_ratio(time, record)
     folder = runner.run("transistor/bias_block", "bias_block.sp")
     time, record = read_record(folder / "bias.txt", ["en", "supply"])
     tau_bias, seed = bias_start(time, record["en"], record["supply"])
@@ -165,6 +174,8 @@ def fit(runner, core, step, tau_envelope, start):
                         slope=0.5, low=5e-3, high=2.0),
         "d1_deg": Knob("input.c_d1", START["input"]["c_d1"], core["d1_deg"], kind="linear", slope=-2e14,
                        low=0, high=1e-12, largest=50e-15),
+        "third_ratio_log": Knob("core.mu", START["core"]["mu"], math.log(step["third_ratio"]), kind="linear",
+                                slope=0.5, low=0, high=8, largest=1.0),
         "c3_f3_mv": Knob("core.i_third", START["core"]["i_third"], core["c3_f3_mv"]),
         "c3_f5_mv": Knob("core.i_fifth", START["core"]["i_fifth"], core["c3_f5_mv"]),
         "slope_ratio": Knob("core.nu", START["core"]["nu"], core["f0_slope_uv_per_mv"] / core["c3_f3_mv"],
@@ -180,7 +191,8 @@ def fit(runner, core, step, tau_envelope, start):
     }
     tolerance = {name: 0.01 for name in knobs}
     tolerance.update({"a_ratio": 0.003, "d1_deg": 1.0, "core_null_mv": 0.3, "slope_ratio": 0.02, "floor_mv": 0.03,
-                      "c3_f5_mv": 0.02, "out_gain_ratio": 0.02})
+                      "c3_f5_mv": 0.02, "out_gain_ratio": 0.02,
+                      "third_ratio_log": 0.02})
     state = {"shift": 0.0, "count": 0}
 
     def parameters_of(values):
@@ -203,7 +215,10 @@ def fit(runner, core, step, tau_envelope, start):
         # hold the model core at the transistors' Vos, whatever the model detector gives
         own = model["vos_mv"] - state["shift"]
         state["shift"] = core["vos_mv"] - own
-        steps = detector.measure(runner.run(f"{name}_detector", "detector_block.sp", cards) / "detector.txt")
+        folder = runner.run(f"{name}_detector", "detector_block.sp", cards)
+        steps = detector.measure(folder / "detector.txt")
+        time, record = read_record(folder / "detector.txt", ["c3p", "c3n"])
+        model["third_ratio_log"] = math.log(third_ratio(time, record))
         model["a_ratio"] = steps["a_high_v"] / steps["a_low_v"]
         model["floor_mv"] = model["c3_f3_mv"] / 10 ** (model["f0_floor_db"] / 20)
         model["out_f3_gain"] = 10 ** (model["out_f3_gain_db"] / 20)

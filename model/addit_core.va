@@ -11,13 +11,14 @@ module addit_core_va(vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, e
 
     // fitted
     parameter real nu = 1 from (0:inf);
+    parameter real mu = 0 from [0:inf);
     parameter real i_third = 2e-3 from [0:inf);
     parameter real i_fifth = 0;
     parameter real c_feed = 0;
     parameter real c_c3 = 50e-15 from [0:inf);
     parameter real i_tail = 6.3e-3 from [0:inf);
 
-    real on, drive, vos, a_tuned, u, third, fifth, signal;
+    real on, drive, vos, a_tuned, scale, u, third, fifth, signal;
 
     analog begin
         on = V(ibc, vss);
@@ -27,6 +28,9 @@ module addit_core_va(vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, e
         vos = 0.5 * (V(vb1, vb2) + sqrt(V(vb1, vb2) * V(vb1, vb2) + 1e-6));
         a_tuned = a_null * pow((vos + 1e-4) / vos_null, nu);
 
+        // a smaller drive steers less of the tail, so the current scale follows A_t
+        scale = pow(a_tuned / a_null, mu);
+
         // bounded beyond twice the tuned drive, where the tail current runs out
         u = drive / a_tuned;
         u = u / pow(1 + pow(u / 2, 10), 0.1);
@@ -34,7 +38,7 @@ module addit_core_va(vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, e
         // Chebyshev terms: third gives cos 3x and fifth cos 5x for u = cos x
         third = 4 * u * u * u - 3 * u;
         fifth = 16 * pow(u, 5) - 20 * u * u * u + 5 * u;
-        signal = on * (i_third * third + i_fifth * fifth);
+        signal = on * scale * (i_third * third + i_fifth * fifth);
 
         I(c3p, vss) <+ on * i_tail / 2 + signal / 2;
         I(c3n, vss) <+ on * i_tail / 2 - signal / 2;

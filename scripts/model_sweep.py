@@ -187,6 +187,11 @@ def report(results, t_wake, commit, made, cpu, failures):
 
 
 def main():
+    jobs_allowed = os.cpu_count() or 2
+    if len(sys.argv) == 3 and sys.argv[1] == "--jobs" and sys.argv[2].isdigit() and int(sys.argv[2]) > 0:
+        jobs_allowed = int(sys.argv[2])
+    elif len(sys.argv) != 1:
+        sys.exit("usage: model_sweep.py [--jobs N]")
     OUT.mkdir(parents=True, exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
@@ -216,7 +221,7 @@ def main():
     for part, chosen in (("transistor", [job for job in jobs if job[5] is None]),
                          ("model", [job for job in jobs if job[5] is not None])):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
             futures = {pool.submit(execute, job): job for job in chosen}
             for future in concurrent.futures.as_completed(futures):
                 kind, corner, pin, fin = futures[future][:4]

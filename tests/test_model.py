@@ -5,7 +5,7 @@ import unittest
 
 import numpy as np
 
-from measure.model import (Knob, bias_start, calibrate, detector_line,
+from measure.model import (Knob, bias_start, calibrate, detector_line, line_before_and_after,
                            envelope_time_constant, read_figures, tone_phasors)
 from measure.waveform import MeasurementError
 
@@ -95,6 +95,17 @@ class Records(unittest.TestCase):
             self.assertAlmostEqual(np.angle(result[order]), expected, delta=1e-6)
         with self.assertRaises(MeasurementError):
             tone_phasors(time[:5 * PERIOD], {"c3": c3[:5 * PERIOD]}, F0)
+
+
+    def test_line_before_and_after_a_step(self):
+        time = np.arange(round(24e-9 / STEP) + 1) * STEP
+        level = np.where(time < 6e-9, 0.195, 0.351)
+        c3 = level * np.cos(3 * 2 * math.pi * F0 * time + 0.7) + 0.02 * np.cos(2 * math.pi * F0 * time)
+        low, high = line_before_and_after(time, c3, F0, 3, 6e-9)
+        self.assertAlmostEqual(low, 0.195, delta=1e-6)
+        self.assertAlmostEqual(high, 0.351, delta=1e-6)
+        with self.assertRaises(MeasurementError):
+            line_before_and_after(time, c3, F0, 3, 1e-9)
 
 
 class Detector(unittest.TestCase):
