@@ -130,7 +130,9 @@ def report(results, t_wake, commit, made, cpu, failures):
         "points beside the model are tone runs of the transistor macro (extracted core and detector) "
         f"made by the same command. The sweep took {cpu['fit'] / 60:.1f} CPU minutes for the three fits, "
         f"{cpu['transistor'] / 60:.1f} for the transistor points and {cpu['model'] / 60:.1f} for the "
-        "model runs.",
+        "model runs. The fit holds drives from -5 to +5 dBm at 12.5 GHz; outside them the detector's "
+        "curve and the core's current scale are extrapolated, and away from 12.5 GHz the model's "
+        "tanks carry the band.",
         "",
     ]
     for sweep, key, unit, points in (("power", "pin_dbm", "dBm", POWER_POINTS),
