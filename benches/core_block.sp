@@ -6,13 +6,12 @@ ADDIT core block testbench
 .include spice/addit_output.spice
 .include benches/fixture.inc
 
-.param pin_dbm=0 fin_ghz=12.5 tone_ns=20 dvos_mv=0 vos_shift_mv=0
+.param pin_dbm=0 fin_ghz=12.5 tone_ns=20 dvos_mv=0
 .csparam fin_ghz={fin_ghz}
 .csparam tone_ns={tone_ns}
 .csparam supply={vdd}
 
 * the core in the macro's own surroundings, with Vos moved by dvos_mv between the detector and the core
-* vos_shift_mv moves both runs, so that a model core can be held at the transistors' Vos
 vdd vdd 0 {vdd}
 xbalun inp inn addit_balun pin_dbm={pin_dbm} fin_ghz={fin_ghz}
 xreference iref addit_reference
@@ -20,7 +19,7 @@ ven en_source 0 {vdd}
 ren en_source en 200
 xinput vdd 0 inp inn d1p d1n ibin enb addit_input
 xdetector vdd 0 d1p d1n iref en enb vb1 vb2_detector ibin ibc ibo addit_detector
-voffset vb2_detector vb2 dc {(dvos_mv + vos_shift_mv)*1m}
+voffset vb2_detector vb2 dc {dvos_mv*1m}
 xcore vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb ibc enb addit_core
 xoutput vdd 0 c3p c3n outp outn ibo enb addit_output
 xnetwork vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb outp outn ibin ibc ibo enb addit_network

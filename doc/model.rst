@@ -29,11 +29,13 @@ Tripler core (addit_core_va)
 
    A_t = A_null · (Vos / Vos_null)^nu,   u = v(D1P, D1N) / A_t,
 
-   i(C3P) - i(C3N) = b · (A_t / A_null)^mu · (I_3 (4u³ - 3u) + I_5 (16u⁵ - 20u³ + 5u))
+   i(C3P) - i(C3N) = b · (Vos / Vos_fit)^mu · (I_3 (4u³ - 3u) + I_5 (16u⁵ - 20u³ + 5u))
    + C_ft · d v(D1P, D1N)/dt.
 
-   The factor (A_t / A_null)^mu carries what Eq. 7 leaves out: a smaller drive steers less of the
+   The factor (Vos / Vos_fit)^mu carries what Eq. 7 leaves out: a smaller drive steers less of the
    tail current, so the transistors' 3f0 grows with A (as A^1.6 at tt) even with the bias tuned.
+   It follows Vos, which tracks A, and is one at Vos_fit, the detector's Vos at the fitted drive,
+   so that it moves no figure of the core testbench.
 
    For a drive of amplitude A, 4u³ - 3u gives I_3 r³ at 3f0 and 3 I_3 r (r² - 1) at f0, with
    r = A / A_t. The f0 term is in phase with the drive and grows with the distance of Vos from the
@@ -77,12 +79,17 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
 3. The bias testbench (benches/bias_block.sp) raises EN with no drive and records the rail
    current. The times to 50% and 90% of its first peak give tau_b and s.
 4. The detector's curve passes through the three (A, Vos) points of steps 1 and 2. A_null is the
-   core testbench's drive.
-5. The remaining parameters are turned together until the model's own core and detector
-   testbenches, run on the model with its core held at the transistors' Vos, match the
-   transistors' figures at the operating frequency: each parameter moves its own figure by a
-   secant step, and the fit stops when every figure is within its tolerance or after twelve runs.
-   fit_residual prints the largest error over its tolerance, and the row model_fit holds it to 1.
+   core testbench's drive and Vos_fit its Vos.
+5. The remaining parameters are turned until the model's own core and detector testbenches match
+   the transistors' figures at the operating frequency. The core testbench runs on the model with
+   a detector card whose Vos is the transistors' own, so that the model core is fitted where the
+   transistors' core ran. The drive parameters are turned first, for at most six runs, because
+   every other figure moves with A, and then the core and output parameters, for at most twelve.
+   Each parameter moves its own figure by a secant step, and a stage stops when every figure is
+   within its tolerance. I_3 and I_5 are turned as the currents that flow at the fitted drive and
+   Vos (I_3 r³ and I_5 r⁵), so that a move of Vos_null or nu, which changes r there, leaves the 3f0
+   and 5f0 lines in place. fit_residual prints the largest error over its tolerance, and the row
+   model_fit holds it to 1.
 
 .. list-table:: Parameters
    :header-rows: 1

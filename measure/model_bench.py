@@ -165,7 +165,7 @@ def fit(runner, core, step, tau_envelope, start):
     matching the model's core and detector testbenches to the transistors'."""
     line = detector_line([(step["a_low_v"], step["vos_low_mv"] * 1e-3), (core["a_d1_v"], core["vos_mv"] * 1e-3),
                           (step["a_high_v"], step["vos_high_mv"] * 1e-3)])
-    constants = {"core": {"a_null": core["a_d1_v"]},
+    constants = {"core": {"a_null": core["a_d1_v"], "vos_fit": core["vos_mv"] * 1e-3},
                  "detector": {**line, "tau_envelope": tau_envelope, "tau_bias": start[0], "seed": start[1]}}
     floor_mv = core["c3_f3_mv"] / 10 ** (core["f0_floor_db"] / 20)
     knobs = {
@@ -176,8 +176,8 @@ def fit(runner, core, step, tau_envelope, start):
                        low=0, high=1e-12, largest=50e-15),
         "third_ratio_log": Knob("core.mu", START["core"]["mu"], math.log(step["third_ratio"]), kind="linear",
                                 slope=0.5, low=0, high=8, largest=1.0),
-        "c3_f3_mv": Knob("core.i_third", START["core"]["i_third"], core["c3_f3_mv"]),
-        "c3_f5_mv": Knob("core.i_fifth", START["core"]["i_fifth"], core["c3_f5_mv"]),
+        "c3_f3_mv": Knob("core.third_at_fit", 1.2e-3, core["c3_f3_mv"]),
+        "c3_f5_mv": Knob("core.fifth_at_fit", 0.2e-3, core["c3_f5_mv"]),
         "slope_ratio": Knob("core.nu", START["core"]["nu"], core["f0_slope_uv_per_mv"] / core["c3_f3_mv"],
                             low=0.1, high=10),
         "floor_mv": Knob("core.c_feed", START["core"]["c_feed"], floor_mv),
@@ -193,7 +193,7 @@ def fit(runner, core, step, tau_envelope, start):
     tolerance.update({"a_ratio": 0.003, "d1_deg": 1.0, "core_null_mv": 0.3, "slope_ratio": 0.02, "floor_mv": 0.03,
                       "c3_f5_mv": 0.02, "out_gain_ratio": 0.02,
                       "third_ratio_log": 0.02})
-    state = {"shift": 0.0, "count": 0}
+    state = {"count": 0}
 
     def parameters_of(values):
         parameters = {name: dict(START[name]) for name in MODULES}
@@ -202,19 +202,27 @@ def fit(runner, core, step, tau_envelope, start):
         for key, value in values.items():
             block, name = key.split(".")
             parameters[block][name] = value
+
+        # the 3f0 and 5f0 currents are turned as they flow at the fitted drive and Vos, where the
+        # drive is r times the tuned amplitude, so that moving the null or nu leaves them alone
+        model = parameters["core"]
+        ratio = core["a_d1_v"] / (core["a_d1_v"] * (core["vos_mv"] * 1e-3 / model["vos_null"]) ** model["nu"])
+        model["i_third"] = model.pop("third_at_fit") / ratio ** 3
+        model["i_fifth"] = model.pop("fifth_at_fit") / ratio ** 5
         return parameters
+
+    # the model core is held at the transistors' Vos by a detector card whose Vos is that constant
+    held = {**constants, "detector": {**constants["detector"], "vos_zero": core["vos_mv"] * 1e-3,
+                                      "vos_slope": 0.0, "vos_curve": 0.0}}
 
     def simulate(values):
         state["count"] += 1
-        cards = runner.folder / f"fit/{state['count']:02d}.spice"
-        cards.parent.mkdir(parents=True, exist_ok=True)
-        cards.write_text(model_cards(parameters_of(values), constants))
         name = f"fit/{state['count']:02d}"
-        model = read_figures(runner.run(f"{name}_core", "core_block.sp", cards,
-                                        {"vos_shift_mv": f"{state['shift']:.4f}"}) / "run.log", CORE_FIGURES)
-        # hold the model core at the transistors' Vos, whatever the model detector gives
-        own = model["vos_mv"] - state["shift"]
-        state["shift"] = core["vos_mv"] - own
+        (runner.folder / "fit").mkdir(parents=True, exist_ok=True)
+        cards, held_cards = runner.folder / f"{name}.spice", runner.folder / f"{name}_held.spice"
+        cards.write_text(model_cards(parameters_of(values), constants))
+        held_cards.write_text(model_cards(parameters_of(values), held))
+        model = read_figures(runner.run(f"{name}_core", "core_block.sp", held_cards) / "run.log", CORE_FIGURES)
         folder = runner.run(f"{name}_detector", "detector_block.sp", cards)
         steps = detector.measure(folder / "detector.txt")
         time, record = read_record(folder / "detector.txt", ["c3p", "c3n"])
@@ -226,8 +234,17 @@ def fit(runner, core, step, tau_envelope, start):
         model["slope_ratio"] = model["f0_slope_uv_per_mv"] / model["c3_f3_mv"]
         return model
 
-    values, figures, residual, count = calibrate(knobs, simulate, tolerance, iterations=12)
-    return parameters_of(values), constants, figures, residual, count
+    # the drive first, because every other figure moves with it; then the core and the output
+    # pair at that drive
+    first = {name: knobs[name] for name in ("a_d1_v", "a_ratio", "d1_deg")}
+    rest = {name: knob for name, knob in knobs.items() if name not in first}
+    frozen = {knob.name: knob.value for knob in rest.values()}
+    drive, _, drive_residual, drive_runs = calibrate(first, lambda values: simulate({**frozen, **values}),
+                                                     tolerance, iterations=6)
+    values, figures, residual, count = calibrate(rest, lambda values: simulate({**drive, **values}),
+                                                 tolerance, iterations=12)
+    return (parameters_of({**drive, **values}), constants, figures, max(residual, drive_residual),
+            drive_runs + count)
 
 
 def main():

@@ -5,9 +5,10 @@ module addit_core_va(vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, e
     inout vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, enb;
     electrical vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, enb;
 
-    // null of f0 from the core testbench
+    // null of f0 and the detector's own Vos at the same drive, from the core testbench
     parameter real a_null = 0.75 from (0:inf);
     parameter real vos_null = 0.22 from (0:inf);
+    parameter real vos_fit = 0.215 from (0:inf);
 
     // fitted
     parameter real nu = 1 from (0:inf);
@@ -28,8 +29,9 @@ module addit_core_va(vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, e
         vos = 0.5 * (V(vb1, vb2) + sqrt(V(vb1, vb2) * V(vb1, vb2) + 1e-6));
         a_tuned = a_null * pow((vos + 1e-4) / vos_null, nu);
 
-        // a smaller drive steers less of the tail, so the current scale follows A_t
-        scale = pow(a_tuned / a_null, mu);
+        // a smaller drive steers less of the tail, so the current scale follows Vos, which tracks
+        // the drive; at the fitted drive the scale is one
+        scale = pow((vos + 1e-4) / vos_fit, mu);
 
         // bounded beyond twice the tuned drive, where the tail current runs out
         u = drive / a_tuned;
