@@ -188,16 +188,20 @@ results table is named.
      - A fault patched into the schematic of a drawn block moves no figure, because the benches
        simulate its extraction.
      - high
-     - The circuit fault is planted in addit_input, which stays a schematic, and the layout fault
-       patches the core's layout script and rebuilds it with make layout.
+     - The circuit fault is planted in addit_input, which stays a schematic, the model fault in
+       addit_output, whose schematic the model testbench fits the output pair from, and the
+       layout fault patches the core's layout script and rebuilds it with make layout.
      - the faults check of signoff/addit.toml and signoff/addit_core.toml
    * - 19
      - 37 tone runs of a settled record, the model bench, faults and the drawn blocks add up to
        about 210 CPU-minutes.
      - high
-     - The Vos tail is gone, tone integrates with the trapezoidal rule at 0.5 ps, which stays
-       within 0.1 dB of gear at 0.25 ps at every corner (Design failures), quiet is one run a
-       corner, and the faults aim at pd and LVS.
+     - The Vos tail is gone, tone integrates with the trapezoidal rule, which stays within 0.1 dB
+       of gear at 0.25 ps at every corner, and then at 0.75 ps, 0.05 to 0.17 dB under 0.5 ps
+       (Design failures). The core and input testbenches set that method after every reset,
+       quiet is one run a corner, the faults aim at pd, LVS and the model's output row at tt
+       alone, and the model testbench takes the transistors' tone from the core testbench's run
+       at the macro's own Vos.
      - the closing notes give CPU time per bench
    * - 20
      - The common-mode tank at D1 resonated near 2f0, putting 143 to 320 mV of 2f0 common mode

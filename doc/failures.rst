@@ -266,3 +266,20 @@ Rail current overshoots after EN
    19.3 mA over the next 10 ns, so a fit to a settled value never settled within the record. The
    bias start-up is fitted to the rise to the first peak, and its shape (a delay of about 4 ns and
    a rise of about 3 ns) is that of a bias that feeds itself, which two plain poles did not give.
+
+3f0 of the model rose as the drive fell
+   Eq. 7 with a tuned amplitude gives the same 3f0 current at every drive, and the detector's Vos
+   falls a little faster than the core's null, so the first model's P3f0 rose from -2.9 dBm at
+   0 dBm to +2.2 dBm at -5 dBm at tt, where the transistors fall to -5.8 dBm. The transistors'
+   3f0 at C3 grows as about A^1.6 because a smaller drive steers less of the tail. The core's
+   current scale now follows (Vos / Vos_fit)^mu, fitted to the 3f0 at C3 at -5 and +5 dBm of the
+   detector testbench, and the model reads -7.4 dBm at -5 dBm.
+
+Fit swung between runs
+   With every parameter turned at once, the fit at fast had not settled after twelve runs (residual
+   1.75 in the make check run on commit 13ebaff). The drive moved every other figure, the model
+   core was held at the transistors' Vos by an offset that lagged one run behind, and a move of
+   the null or of nu changed the ratio of drive to tuned amplitude and with it the 3f0 line. The
+   drive is now fitted first, the core testbench runs with a detector card whose Vos is the
+   transistors' own, and the 3f0 and 5f0 currents are turned as they flow at the fitted drive.
+   The fit then settles in 10 to 17 runs.

@@ -166,6 +166,123 @@ because the transistors' core and output pair add a delay that a capacitance wou
 The fitted cards are written beside each run as addit_model_params.spice, with fit.json holding the
 transistors' figures, the model's figures at the end of the fit and the residual.
 
+The fitted values of the ``make check`` run on commit ecb59aa follow. The fit took 10, 11 and 17
+model runs at tt, slow and fast and left residuals of 0.83, 0.72 and 0.67.
+
+.. list-table:: Fitted parameters
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - I_in
+     - 4.233
+     - 3.975
+     - 4.369
+     - mA
+   * - V_in
+     - 128.5
+     - 121.8
+     - 138.2
+     - mV
+   * - C_D1
+     - 144.8
+     - 153.8
+     - 137.9
+     - fF
+   * - I_3
+     - 0.7789
+     - 0.6839
+     - 0.4902
+     - mA
+   * - I_5
+     - 0.1718
+     - 0.1606
+     - 0.09548
+     - mA
+   * - nu
+     - 1.327
+     - 1.472
+     - 1.47
+     - 
+   * - mu
+     - 4.325
+     - 5.496
+     - 4.666
+     - 
+   * - C_ft
+     - 0.8807
+     - 0.8807
+     - 0.6286
+     - fF
+   * - A_null
+     - 0.7497
+     - 0.7108
+     - 0.6964
+     - V
+   * - Vos_null
+     - 228.2
+     - 217
+     - 215.2
+     - mV
+   * - Vos_fit
+     - 215.5
+     - 209.4
+     - 190
+     - mV
+   * - A_0
+     - 0.7497
+     - 0.7108
+     - 0.6964
+     - V
+   * - Vos_0
+     - 215.5
+     - 209.4
+     - 190
+     - mV
+   * - k_1
+     - 325.1
+     - 356.4
+     - 297.5
+     - mV/V
+   * - k_2
+     - -196
+     - -291.4
+     - -94.63
+     - mV/V²
+   * - tau_e
+     - 1.614
+     - 2.066
+     - 1.348
+     - ns
+   * - tau_b
+     - 0.9318
+     - 1.101
+     - 0.8134
+     - ns
+   * - s
+     - 0.002536
+     - 0.002907
+     - 0.002877
+     - 
+   * - I_rest
+     - 0.9558
+     - -0.4787
+     - 2.445
+     - mA
+   * - G_out
+     - 31.66
+     - 31.58
+     - 34.69
+     - mS
+   * - I_out
+     - 110.9
+     - 56.71
+     - 25.1
+     - mA
+
 Comparison
 ----------
 
@@ -177,3 +294,56 @@ of both with their differences, which the project's rows model_hrr_agreement (3 
 model_p3f0_agreement (1 dB) hold so that the datasheet's model curves can be trusted. Every figure
 is read from the last 16 periods of a 20 ns record, and its change over the last 4 ns is held by
 model_settled and model_range_settled.
+
+.. list-table:: Model against transistors at 0 dBm and 12.5 GHz (make check on commit ecb59aa)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - HRR to f0, model (dB)
+     - 37.86
+     - 41.44
+     - 32.38
+   * - HRR to f0, transistors (dB)
+     - 38.10
+     - 41.42
+     - 32.92
+   * - Worst-spur HRR, model (dB)
+     - 36.94
+     - 35.30
+     - 32.38
+   * - Worst-spur HRR, transistors (dB)
+     - 37.31
+     - 35.39
+     - 32.92
+   * - P3f0, model (dBm)
+     - -3.06
+     - -5.42
+     - -1.96
+   * - P3f0, transistors (dBm)
+     - -3.12
+     - -5.52
+     - -2.22
+   * - Worst HRR of the model, -5 to +5 dBm (dB)
+     - 30.18
+     - 29.09
+     - 28.71
+
+The model's worst HRR over the input range falls at -5 dBm at every corner, where f0 limits it,
+so the stretch row of 35 dB is missed; the transistors give 28.7, 28.0 and 25.5 dB there. The
+model testbench took 7.3, 7.2 and 8.5 minutes at tt, slow and fast in that run, one ngspice run at
+a time.
+
+Limits
+------
+
+The fit holds drives from -5 to +5 dBm at 12.5 GHz. Across the band the model's drive at D1
+follows the transistors' within 0.03 V, but its P3f0 parts from theirs by up to 5.5 dB at
+11.7 GHz and 3.8 dB at 13.3 GHz, following its 3f0 at C3 (up to 5.0 and 3.9 dB), in the transistor
+and model runs of make model-sweep on commit ecb59aa (Model sweeps). The
+capacitance at C3 is not fitted, and the transistors' interstage tank peaks below 37.5 GHz while
+the model's sits at 39 GHz; the current scale (Vos / Vos_fit)^mu also turns the few mV by which the
+model's Vos differs off the fitted drive into several dB of 3f0. Model curves away from 12.5 GHz
+and outside -5 to +5 dBm are read with that in mind.

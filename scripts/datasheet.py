@@ -20,7 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # the measure package, for the wake records
 sys.path.insert(0, str(ROOT))
 
-from results_table import limit_text, statuses, worst  # noqa: E402
+from results_table import COMPARED, limit_text, statuses, worst  # noqa: E402
 
 GENERATOR = "scripts/datasheet.py"
 CORNERS = ("tt", "slow", "fast")
@@ -32,8 +32,6 @@ SWEEP_COLUMNS = ("corner", "pin_dbm", "fin_ghz", "p3f0_dbm", "hrr_db", "worst_or
                  "line2_dbc", "line4_dbc", "line5_dbc", "hrr_drift_db")
 WAKE_COLUMNS = ("corner", "time_ns", "p3f0_dbm", "hrr_db")
 RUN_KEYS = ("commit", "command", "made", "t_wake_ns", "failures")
-# the one row that holds the model against the transistors rather than the model alone
-COMPARED = {"model_agreement"}
 LAYOUTS = ("addit_core_layout.png", "addit_detector_layout.png")
 LABELS = {"pin_dbm": "input power (dBm)", "fin_ghz": "input frequency (GHz)", "hrr_db": "HRR (dB)",
           "p3f0_dbm": "3f0 output (dBm)"}
