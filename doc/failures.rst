@@ -252,7 +252,8 @@ Tank phases fitted into the wrong element
    which no positive capacitance gives, because the core's emitter network and device delays, not
    the tank, set that phase. The fit left C3 at its bound and the other figures swung with the
    detuned tank. Both capacitances are now fixed to put the model's tanks where the network tunes
-   the drawn ones, and the 3f0 phases are not held.
+   the drawn ones, and the 3f0 phases are not held (model testbench runs by hand at tt on the
+   working tree after commit d1b8674, as for the next two entries).
 
 Output feedthrough retuned the interstage tank
    To carry the f0 that reaches the output, a base-collector capacitance was fitted across the
@@ -273,7 +274,8 @@ Rail current overshoots after EN
    0 dBm to +2.2 dBm at -5 dBm at tt, where the transistors fall to -5.8 dBm. The transistors'
    3f0 at C3 grows as about A^1.6 because a smaller drive steers less of the tail. The core's
    current scale now follows (Vos / Vos_fit)^mu, fitted to the 3f0 at C3 at -5 and +5 dBm of the
-   detector testbench, and the model reads -7.4 dBm at -5 dBm.
+   detector testbench, and the model reads -7.4 dBm at -5 dBm (make model-sweep and the tone runs
+   of make check on commit 33934e2 before, make model-sweep on ecb59aa after).
 
 Fit swung between runs
    With every parameter turned at once, the fit at fast had not settled after twelve runs (residual
@@ -282,4 +284,4 @@ Fit swung between runs
    the null or of nu changed the ratio of drive to tuned amplitude and with it the 3f0 line. The
    drive is now fitted first, the core testbench runs with a detector card whose Vos is the
    transistors' own, and the 3f0 and 5f0 currents are turned as they flow at the fitted drive.
-   The fit then settles in 10 to 17 runs.
+   The fit then settles in 10 to 17 runs (make check on commit ecb59aa).

@@ -33,7 +33,8 @@ Tripler core (addit_core_va)
    + C_ft · d v(D1P, D1N)/dt.
 
    The factor (Vos / Vos_fit)^mu carries what Eq. 7 leaves out: a smaller drive steers less of the
-   tail current, so the transistors' 3f0 grows with A (as A^1.6 at tt) even with the bias tuned.
+   tail current, so the transistors' 3f0 at C3 grows with A (as A^1.6 at tt in the tone runs at -5,
+   0 and +5 dBm of make check on commit 33934e2) even with the bias tuned.
    It follows Vos, which tracks A, and is one at Vos_fit, the detector's Vos at the fitted drive,
    so that it moves no figure of the core testbench.
 
@@ -292,8 +293,9 @@ their difference (hrr_f0_error_db, the specification's model_agreement row), the
 over the input range (hrr_range_db, a stretch row at tt), and the worst-spur HRR and the 3f0 output
 of both with their differences, which the project's rows model_hrr_agreement (3 dB) and
 model_p3f0_agreement (1 dB) hold so that the datasheet's model curves can be trusted. Every figure
-is read from the last 16 periods of a 20 ns record, and its change over the last 4 ns is held by
-model_settled and model_range_settled.
+is read from the last 16 periods of a 20 ns record, and its change over the last 4 ns, the larger of
+the model's and the transistors', is held by model_settled (HRR to f0, 1 dB), model_hrr_settled and
+model_p3f0_settled (0.3 dB), and model_range_settled (0.3 dB, the model from -5 to +5 dBm).
 
 .. list-table:: Model against transistors at 0 dBm and 12.5 GHz (make check on commit ecb59aa)
    :header-rows: 1

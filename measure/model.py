@@ -132,21 +132,6 @@ def detector_line(points):
             "vos_curve": float(curve)}
 
 
-def tone_phasors(time, columns, f0, periods=16):
-    """Complex amplitudes at f0, 3f0 and 5f0 of each column over the last whole periods."""
-    period = period_samples(uniform_step(time), f0)
-    count = period * periods
-    if len(time) < count:
-        raise MeasurementError(f"the record holds fewer than {periods} periods")
-    phase = 2 * math.pi * np.arange(count) / period
-    result = {}
-    for name, values in columns.items():
-        window = values[-count:]
-        result[name] = {order: complex(2 * np.mean(window * np.exp(-1j * order * phase)))
-                        for order in (1, 3, 5)}
-    return result
-
-
 def line_before_and_after(time, values, f0, order, step_time, periods=16):
     """Amplitude of harmonic `order` over the last whole periods before `step_time` and over the
     last whole periods of the record."""

@@ -26,16 +26,16 @@ F0 = 12.5e9
 RANGE_DBM = (-5, -2.5, 0, 2.5, 5)
 
 CORE_FIGURES = ["vos_mv", "a_d1_v", "c3_f3_mv", "c3_f5_mv", "core_null_mv", "f0_slope_uv_per_mv",
-                "f0_floor_db", "d1_deg", "c3_f3_deg", "out_f3_deg", "out_f0_gain_db", "out_f3_gain_db",
-                "p_dc_mw"]
+                "f0_floor_db", "d1_deg", "out_f0_gain_db", "out_f3_gain_db", "p_dc_mw"]
 
-# first guesses; every one is refitted but the output capacitances of the core and the output
-# pair, which put the model's 3f0 tanks at 39 GHz as the network tunes the drawn ones at tt
+# first guesses of the fitted parameters, and the fixed ones: the DC tails of the core and the
+# output pair, and their output capacitances, which put the model's 3f0 tanks at 39 GHz as the
+# network tunes the drawn ones at tt; third_at_fit and fifth_at_fit become i_third and i_fifth
 START = {
     "input": {"i_tail": 4.2e-3, "v_limit": 0.13, "c_d1": 146e-15},
-    "core": {"nu": 1.1, "mu": 2.5, "i_third": 0.8e-3, "i_fifth": 0.17e-3, "c_feed": 0.86e-15, "c_c3": 71e-15,
-             "i_tail": 6.3e-3},
-    "detector": {"tau_bias": 1e-9, "tau_envelope": 1.5e-9, "i_rest": 2e-3},
+    "core": {"nu": 1.1, "mu": 2.5, "third_at_fit": 1.2e-3, "fifth_at_fit": 0.2e-3, "c_feed": 0.86e-15,
+             "c_c3": 71e-15, "i_tail": 6.3e-3},
+    "detector": {"i_rest": 2e-3},
     "output": {"g_m": 30e-3, "i_limit": 20e-3, "i_bias": 8e-3, "c_out": 80e-15},
 }
 
@@ -151,7 +151,7 @@ def transistor_targets(runner):
     transistor = {**output_figures(folder / "core_tone.txt"), "p_dc_mw": core["p_dc_mw"]}
     folder = runner.run("transistor/detector_block", "detector_block.sp")
     step = detector.measure(folder / "detector.txt")
-    time, record = read_record(folder / "detector.txt", ["d1p", "d1n", "vb1", "vb2", "c3p", "c3n"])
+    time, record = read_record(folder / "detector.txt", ["vb1", "vb2", "c3p", "c3n"])
     tau_envelope, _ = envelope_time_constant(time, record["vb1"] - record["vb2"], F0, detector.STEP_SECONDS)
     step["third_ratio"] = third_ratio(time, record)
     folder = runner.run("transistor/bias_block", "bias_block.sp")
@@ -176,8 +176,8 @@ def fit(runner, core, step, tau_envelope, start):
                        low=0, high=1e-12, largest=50e-15),
         "third_ratio_log": Knob("core.mu", START["core"]["mu"], math.log(step["third_ratio"]), kind="linear",
                                 slope=0.5, low=0, high=8, largest=1.0),
-        "c3_f3_mv": Knob("core.third_at_fit", 1.2e-3, core["c3_f3_mv"]),
-        "c3_f5_mv": Knob("core.fifth_at_fit", 0.2e-3, core["c3_f5_mv"]),
+        "c3_f3_mv": Knob("core.third_at_fit", START["core"]["third_at_fit"], core["c3_f3_mv"]),
+        "c3_f5_mv": Knob("core.fifth_at_fit", START["core"]["fifth_at_fit"], core["c3_f5_mv"]),
         "slope_ratio": Knob("core.nu", START["core"]["nu"], core["f0_slope_uv_per_mv"] / core["c3_f3_mv"],
                             low=0.1, high=10),
         "floor_mv": Knob("core.c_feed", START["core"]["c_feed"], floor_mv),
@@ -193,12 +193,10 @@ def fit(runner, core, step, tau_envelope, start):
     tolerance.update({"a_ratio": 0.003, "d1_deg": 1.0, "core_null_mv": 0.3, "slope_ratio": 0.02, "floor_mv": 0.03,
                       "c3_f5_mv": 0.02, "out_gain_ratio": 0.02,
                       "third_ratio_log": 0.02})
-    state = {"count": 0}
+    state = {"count": 0, "done": {}}
 
     def parameters_of(values):
         parameters = {name: dict(START[name]) for name in MODULES}
-        parameters["detector"].pop("tau_bias")
-        parameters["detector"].pop("tau_envelope")
         for key, value in values.items():
             block, name = key.split(".")
             parameters[block][name] = value
@@ -206,7 +204,7 @@ def fit(runner, core, step, tau_envelope, start):
         # the 3f0 and 5f0 currents are turned as they flow at the fitted drive and Vos, where the
         # drive is r times the tuned amplitude, so that moving the null or nu leaves them alone
         model = parameters["core"]
-        ratio = core["a_d1_v"] / (core["a_d1_v"] * (core["vos_mv"] * 1e-3 / model["vos_null"]) ** model["nu"])
+        ratio = (model["vos_null"] / (core["vos_mv"] * 1e-3)) ** model["nu"]
         model["i_third"] = model.pop("third_at_fit") / ratio ** 3
         model["i_fifth"] = model.pop("fifth_at_fit") / ratio ** 5
         return parameters
@@ -216,6 +214,10 @@ def fit(runner, core, step, tau_envelope, start):
                                       "vos_slope": 0.0, "vos_curve": 0.0}}
 
     def simulate(values):
+        # the core stage starts where the drive stage ended, so its first run may be known already
+        key = tuple(sorted(values.items()))
+        if key in state["done"]:
+            return dict(state["done"][key])
         state["count"] += 1
         name = f"fit/{state['count']:02d}"
         (runner.folder / "fit").mkdir(parents=True, exist_ok=True)
@@ -232,6 +234,7 @@ def fit(runner, core, step, tau_envelope, start):
         model["out_f3_gain"] = 10 ** (model["out_f3_gain_db"] / 20)
         model["out_gain_ratio"] = 10 ** ((model["out_f0_gain_db"] - model["out_f3_gain_db"]) / 20)
         model["slope_ratio"] = model["f0_slope_uv_per_mv"] / model["c3_f3_mv"]
+        state["done"][key] = dict(model)
         return model
 
     # the drive first, because every other figure moves with it; then the core and the output
@@ -243,8 +246,7 @@ def fit(runner, core, step, tau_envelope, start):
                                                      tolerance, iterations=6)
     values, figures, residual, count = calibrate(rest, lambda values: simulate({**drive, **values}),
                                                  tolerance, iterations=12)
-    return (parameters_of({**drive, **values}), constants, figures, max(residual, drive_residual),
-            drive_runs + count)
+    return parameters_of({**drive, **values}), constants, figures, max(residual, drive_residual), state["count"]
 
 
 def main():
@@ -258,10 +260,14 @@ def main():
     core, transistor, step, tau_envelope, start = transistor_targets(runner)
     parameters, constants, fitted, residual, count = fit(runner, core, step, tau_envelope, start)
 
-    # supply current: the rest of the transistors' rail current goes to the detector module
     cards = runner.folder / "addit_model_params.spice"
     cards.write_text(model_cards(parameters, constants))
-    model = tone_figures(runner.run("model/tone", "tone.sp", cards))
+    ranged = {level: tone_figures(runner.run(f"model/tone_{level:+g}dbm", "tone.sp", cards, {"pin_dbm": level}))
+              for level in RANGE_DBM}
+    model = ranged[0]
+
+    # supply current: the rest of the transistors' rail current goes to the detector module, which
+    # moves no signal, so the tone runs above stand
     supply = float(os.environ.get("SIGNOFF_VDD", "1.5"))
     parameters["detector"]["i_rest"] += (transistor["p_dc_mw"] - model["p_dc_mw"]) * 1e-3 / supply
     cards.write_text(model_cards(parameters, constants))
@@ -270,15 +276,6 @@ def main():
          "transistor_targets": {**core, **step, "tau_envelope_s": tau_envelope, "tau_bias_s": start[0],
                                 "seed": start[1]},
          "model_at_fit": fitted, "residual": residual, "runs": count}, indent=1))
-
-    ranged = {}
-    for level in RANGE_DBM:
-        name = "model/tone" if level == 0 else f"model/tone_{level:+g}dbm"
-        if level == 0:
-            ranged[level] = tone_figures(runner.run(name, "tone.sp", cards))
-        else:
-            ranged[level] = tone_figures(runner.run(name, "tone.sp", cards, {"pin_dbm": level}))
-    model = ranged[0]
 
     figures = {
         "hrr_f0_error_db": abs(model["hrr_f0_db"] - transistor["hrr_f0_db"]),
@@ -290,6 +287,7 @@ def main():
         "hrr_model_db": model["hrr_db"],
         "hrr_transistor_db": transistor["hrr_db"],
         "hrr_error_db": abs(model["hrr_db"] - transistor["hrr_db"]),
+        "hrr_drift_db": max(model["hrr_drift_db"], transistor["hrr_drift_db"]),
         "p3f0_model_dbm": model["p3f0_dbm"],
         "p3f0_transistor_dbm": transistor["p3f0_dbm"],
         "p3f0_error_db": abs(model["p3f0_dbm"] - transistor["p3f0_dbm"]),

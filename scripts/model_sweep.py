@@ -17,7 +17,6 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import tone  # noqa: E402
 from measure.model_bench import Runner, tone_figures  # noqa: E402
 from measure.settle import WINDOW_PERIODS, crossing  # noqa: E402
 from measure.spectrum import analyse  # noqa: E402

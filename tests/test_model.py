@@ -6,7 +6,7 @@ import unittest
 import numpy as np
 
 from measure.model import (Knob, bias_start, calibrate, detector_line, line_before_and_after,
-                           envelope_time_constant, read_figures, tone_phasors)
+                           envelope_time_constant, read_figures)
 from measure.waveform import MeasurementError
 
 F0 = 12.5e9
@@ -81,21 +81,6 @@ class Records(unittest.TestCase):
             bias_start(time, enable, 1e-3 * time / time[-1])
         with self.assertRaises(MeasurementError):
             bias_start(time, np.zeros_like(time), 1e-3 * np.ones_like(time))
-
-    def test_tone_phasors_recover_lines(self):
-        count = 16 * PERIOD
-        time = np.arange(count + 3 * PERIOD) * STEP
-        phase = 2 * math.pi * F0 * time
-        c3 = 0.012 * np.cos(phase + 1.0) + 0.29 * np.cos(3 * phase - 0.4) + 0.004 * np.cos(5 * phase + 2.0)
-        result = tone_phasors(time, {"c3": c3}, F0)["c3"]
-        end_phase = 2 * math.pi * F0 * time[-count]
-        for order, amplitude, angle in ((1, 0.012, 1.0), (3, 0.29, -0.4), (5, 0.004, 2.0)):
-            self.assertAlmostEqual(abs(result[order]), amplitude, delta=amplitude * 1e-6)
-            expected = (angle + order * end_phase + math.pi) % (2 * math.pi) - math.pi
-            self.assertAlmostEqual(np.angle(result[order]), expected, delta=1e-6)
-        with self.assertRaises(MeasurementError):
-            tone_phasors(time[:5 * PERIOD], {"c3": c3[:5 * PERIOD]}, F0)
-
 
     def test_line_before_and_after_a_step(self):
         time = np.arange(round(24e-9 / STEP) + 1) * STEP
