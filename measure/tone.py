@@ -51,6 +51,15 @@ def operating_point(signals):
     residue = phasor(s["c3p"] - s["c3n"], 1) * np.conj(drive) / abs(drive)
     figures["c3_f0_mv"] = abs(residue) * 1e3
     figures["c3_f0_deg"] = float(np.degrees(np.angle(residue)))
+
+    # the chain from the core's collectors to the load
+    c3 = s["c3p"] - s["c3n"]
+    third = line(c3, 3)
+    if third < 1e-6:
+        raise MeasurementError("there is no 3f0 at C3")
+    figures["c3_2f0_mv"] = line(c3, 2) * 1e3
+    figures["c3_3f0_mv"] = third * 1e3
+    figures["out_over_c3"] = line(s["outp"] - s["outn"], 3) / third
     averages, peaks = [], []
     for group, (collectors, emitter) in GROUPS.items():
         average, peak = collector_emitter(s, collectors, emitter)

@@ -118,7 +118,8 @@ class Files(unittest.TestCase):
         output = np.where(time < switch, before, after)
         signals = {name: np.full(count, 1.0) for name in tone.COLUMNS}
         signals.update(outp=output / 2, outn=-output / 2, f0=np.full(count, F0),
-                       d1p=1.4 + 0.3 * np.cos(phase), d1n=1.4 - 0.3 * np.cos(phase))
+                       d1p=1.4 + 0.3 * np.cos(phase), d1n=1.4 - 0.3 * np.cos(phase),
+                       c3p=1.4 + 0.1 * np.cos(3 * phase), c3n=1.4 - 0.1 * np.cos(3 * phase))
         signals.update({name: make(time, phase) for name, make in columns.items()})
         return time, signals
 
@@ -160,6 +161,25 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(figures["a_d1_v"], 0.75, delta=1e-6)
         self.assertAlmostEqual(figures["cm2_d1_mv"], 20.0, delta=1e-6)
         self.assertAlmostEqual(figures["vos_ripple_mv"], 1.5, delta=1e-6)
+
+    def chain_record(self, c3_levels):
+        def c3(sign):
+            return lambda t, p: 1.45 + sign * sum(a / 2 * np.cos(k * p + 0.4 * k) for k, a in c3_levels.items())
+        return self.tone_record({3: 0.3}, {3: 0.3}, 0, c3p=c3(1), c3n=c3(-1))
+
+    def test_tone_chain_from_c3_to_the_load(self):
+        figures = self.run_tone(*self.chain_record({3: 0.25, 2: 0.012, 1: 0.004}))
+        self.assertAlmostEqual(figures["c3_3f0_mv"], 250.0, delta=1e-6)
+        self.assertAlmostEqual(figures["c3_2f0_mv"], 12.0, delta=1e-6)
+        self.assertAlmostEqual(figures["out_over_c3"], 1.2, delta=1e-6)
+        # the load's line is 0.3 V in both, so halving C3 doubles the ratio
+        half = self.run_tone(*self.chain_record({3: 0.125, 2: 0.024}))
+        self.assertAlmostEqual(half["out_over_c3"], 2.4, delta=1e-6)
+        self.assertAlmostEqual(half["c3_2f0_mv"], 24.0, delta=1e-6)
+
+    def test_tone_without_third_at_c3_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "no 3f0 at C3"):
+            self.run_tone(*self.chain_record({1: 0.01}))
 
     def test_tone_device_voltages_in_either_order(self):
         def record(input_level, output_level):
