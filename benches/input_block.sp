@@ -27,7 +27,7 @@ xload outp outn addit_load
 .control
 let f0 = fin_hz
 let periods = 20
-let tstop = 10n
+let tstop = 16n
 let earlier = 4n
 let tstart = tstop - earlier - periods/f0
 

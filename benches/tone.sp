@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn) i(vdd) v(xdut.d1p) v(xdut.d1n) v(xdut.vb1) v(xdut.vb2)
 + v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4) v(xdut.c3p) v(xdut.c3n) v(xdut.tail)
-+ v(xdut.xinput.tail) v(xdut.xinput.sinke1) v(xdut.xinput.mirror) v(xdut.xoutput.tail)
++ v(xdut.xinput.tail) v(xdut.xinput.sinke1) v(xdut.ibin) v(xdut.xoutput.tail)
 
 * the record keeps the last 6 ns, which hold both drift windows
 * gear at 0.5 ps damps the 5f0 line and read HRR up to 0.6 dB low against 0.25 ps, while the
@@ -64,7 +64,7 @@ let c3n = v(xdut.c3n)
 let core_tail = v(xdut.tail)
 let input_tail = v(xdut.xinput.tail)
 let sink_emitter = v(xdut.xinput.sinke1)
-let sink_base = v(xdut.xinput.mirror)
+let sink_base = v(xdut.ibin)
 let output_tail = v(xdut.xoutput.tail)
 let f0 = outp * 0 + fundamental
 wrdata tone.txt outp outn d1p d1n vb1 vb2 b1 b2 b3 b4 c3p c3n core_tail input_tail sink_emitter

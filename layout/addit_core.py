@@ -14,7 +14,7 @@ SIZES = {
     "neutral": 4,         # xqn1, xqn2
     "sink": 4,            # xqs1 .. xqs9
     "diode": 1,           # xqd
-    "xcc": 16.3,          # cap_cmim, square
+    "xcc": 14.1,          # cap_cmim, square
     "xca": 6.3,
     "xcb34": 8.9,
     "xcb": 36.5,

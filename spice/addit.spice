@@ -28,9 +28,9 @@ xnetwork VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB OUTP OUTN IBIN IBC IBO ENB a
 .subckt addit_network VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB OUTP OUTN IBIN IBC IBO ENB
 
 * f0 tank at d1
-* the coupled, centre-tapped inductor keeps 1.04 nH across d1 but only 29 pH to the tap in common
+* the coupled, centre-tapped inductor keeps 0.91 nH across d1 but only 25 pH to the tap in common
 * mode, which moves the common-mode resonance from near 2f0 to about 70 GHz; 4 ohm at the tap damps it
-xlin D1P D1N LINTAP addit_inductor_tapped l=0.262n k=0.8 fq=12.5e9
+xlin D1P D1N LINTAP addit_inductor_tapped l=0.254n k=0.8 fq=12.5e9
 xrlintap VDD LINTAP VSS rppd w=50u l=0.5u b=0
 
 * series traps across d1
@@ -50,8 +50,8 @@ xctrapout trapout OUTN cap_cmim w=3.2u l=3.2u
 
 * 3f0 tanks, tuned a few percent above 37.5 GHz at tt because the slow corner's upper band edge is
 * the hardest case for output power
-xlmidp VDD C3P addit_inductor l=0.215n fq=37.5e9
-xlmidn VDD C3N addit_inductor l=0.215n fq=37.5e9
+xlmidp VDD C3P addit_inductor l=0.201n fq=37.5e9
+xlmidn VDD C3N addit_inductor l=0.201n fq=37.5e9
 xloutp VDD OUTP addit_inductor l=0.105n fq=37.5e9
 xloutn VDD OUTN addit_inductor l=0.105n fq=37.5e9
 

@@ -1,9 +1,10 @@
 .subckt addit_core VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB IBC ENB
 
 * full-drive coupling to q1 and q2
-* 400 fF keeps 98% of the drive against the base capacitance of two Nx=2 units
-xcc1 D1P b1 cap_cmim w=16.3e-6 l=16.3e-6
-xcc2 D1N b2 cap_cmim w=16.3e-6 l=16.3e-6
+* 300 fF, because these capacitors set the pole that VB2 charges after a step of the drive
+* (2.5 kohm from VB2 with the detector's own source); 400 fF held Vos 6 ns from its final value at slow
+xcc1 D1P b1 cap_cmim w=14.1e-6 l=14.1e-6
+xcc2 D1N b2 cap_cmim w=14.1e-6 l=14.1e-6
 * 2.5 kohm, because the bias resistors sit across d1 at f0 through the coupling capacitors
 xrb1 VB2 b1 VSS rppd w=0.5e-6 l=4.54e-6
 xrb2 VB2 b2 VSS rppd w=0.5e-6 l=4.54e-6

@@ -10,10 +10,11 @@ xmne enable ENB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=17.2u 
 
 * master gate line
 * the reference keeps IREF live in sleep, so the line needs no switch of its own
-xmnref IREF IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=4 as=24p ad=24p ps=161u pd=161u
+* 40 um per 100 uA, so every sink of the line runs at twice its width's share of the reference
+xmnref IREF IREF VSS VSS sg13_hv_nmos w=40u l=1u ng=2 as=12p ad=12p ps=81u pd=81u
 
 * pmos gate line, pulled to VDD in sleep
-xmnp pdrain IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=4 as=24p ad=24p ps=161u pd=161u
+xmnp pdrain IREF VSS VSS sg13_hv_nmos w=40u l=1u ng=2 as=12p ad=12p ps=81u pd=81u
 xswp pgate enable pdrain VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=21u pd=21u
 * 30 um per 100 uA keeps 0.2 V of headroom at slow and lets 100 uA pull the line down in 3 ns at wake-up
 xmpref pgate pgate VDD VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=9p ad=9p ps=60.6u pd=60.6u
@@ -45,7 +46,6 @@ xctn basen VSS cap_cmim w=4.3u l=4.3u
 xctr baser VSS cap_cmim w=7.4u l=7.4u
 
 * detector followers, peak held on each side
-* 50 uA per Nx=2 unit is still in the flat part of the sizing table, so the peak shortfall tracks VT alone
 xqdp1 detcol basep holdp VSS npn13G2 Nx=2
 xqdp2 detcol basep holdp VSS npn13G2 Nx=2
 xqdn1 detcol basen holdn VSS npn13G2 Nx=2
@@ -58,14 +58,18 @@ xqr1 repcol baser repemit VSS npn13G2 Nx=1
 xqr2 repcol baser repemit VSS npn13G2 Nx=1
 
 * amplitude current, averaged over both sides
-xrep holdp repemit VSS rppd w=1u l=3.72u b=0
-xren holdn repemit VSS rppd w=1u l=3.72u b=0
+* about a quarter of RE is rhigh, whose negative temperature coefficient raises the gain when hot, where
+* the followers' peak shortfall and the replica's emitter resistance grow with VT
+xrep holdp remid VSS rppd w=1u l=1.14u b=0
+xren holdn remid VSS rppd w=1u l=1.14u b=0
+xrhigh remid repemit VSS rhigh w=12u l=0.5u b=0
 
 * collector loads and filter
-* R1 and R2 are half the first cut's at twice the current, because with the core's base networks
-* on VB1 and VB2 their source resistance set a 3 ns tail on Vos
-xr2 VDD detcol VSS rppd w=1u l=3.46u b=0
-xr1 VDD repcol VSS rppd w=1u l=3.31u b=0
+* VB2 charges the core's b1 and b2 networks (2.5 kohm into 400 fF each), so R2 is about 0.5 kohm at 400 uA;
+* at twice that resistance the networks' pole left a 3 ns tail on Vos
+* R1 and RE are fitted to the core's null line, about 0.27 A + 25 mV, at the three corners
+xr2 VDD detcol VSS rppd w=1u l=1.59u b=0
+xr1 VDD repcol VSS rppd w=1u l=1.31u b=0
 xc2 VDD detcol cap_cmim w=11u l=11u
 xc1 VDD repcol cap_cmim w=15u l=15u
 xrf2 detcol VB2 VSS rppd w=1u l=1.0u b=0
@@ -74,6 +78,7 @@ xcf2 VB2 VSS cap_cmim w=9.5u l=9.5u
 xcf1 VB1 VSS cap_cmim w=9.5u l=9.5u
 
 * follower sinks from the master line
+* 200 uA a follower and 800 uA in the replica, which then moves by under 30 mV of VBE as the RE current grows
 xmsp sinkp IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=2 as=24p ad=24p ps=164u pd=164u
 xmsn sinkn IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=2 as=24p ad=24p ps=164u pd=164u
 xmsr sinkr IREF VSS VSS sg13_hv_nmos w=320u l=1u ng=4 as=96p ad=96p ps=656u pd=656u
