@@ -2,7 +2,7 @@ ADDIT tone bench
 .include spice/addit.spice
 .include benches/fixture.inc
 
-.param pin_dbm=0 fin_ghz=12.5 tone_ns=20
+.param pin_dbm=0 fin_ghz=12.5 tone_ns=14
 .csparam fin_ghz={fin_ghz}
 .csparam supply={vdd}
 .csparam tone_ns={tone_ns}

@@ -3,10 +3,10 @@ Crossings
 
 The specification's corners pair slow transistors with slow passives, cold and at low supply, and
 fast with fast, hot and at high supply. The crossings that they leave out were run once with
-``make crossings`` on commit c0aecf8, from the configuration crossings/addit_crossings.toml, which
-CI does not run. The drawn core and detector are simulated from their extraction, the input and
+``make crossings`` on commit 19c3461 (with the tone testbench's record at 14 ns), from the
+configuration crossings/addit_crossings.toml, which CI does not run. The drawn core and detector are simulated from their extraction, the input and
 output blocks from their schematics, and every run is at 0 dBm and 12.5 GHz. The tone figures are
-read from settled records (drift 0.16 dB or less).
+read from settled records (drift 0.08 dB or less).
 
 .. list-table:: Corners of the crossing runs
    :header-rows: 1
@@ -44,27 +44,42 @@ read from settled records (drift 0.16 dB or less).
      - HRR (dB)
      - Worst spur
      - P3f0 (dBm)
+     - A at D1 (V)
+     - Vos (mV)
+     - f0 at C3 (mV)
      - Power (mW)
    * - fast_hot_low
-     - 32.4
-     - f0
-     - -2.8
-     - 29.0
-   * - slow_fast_passives
-     - 29.9
-     - f0
-     - -6.06
-     - 25.2
-   * - fast_slow_passives
-     - 38.7
+     - 41.9
      - 5f0
-     - -1.5
-     - 34.3
-   * - tt_half_beta
-     - 33.7
+     - -1.49
+     - 0.80
+     - 234
+     - 4.3
+     - 34.1
+   * - slow_fast_passives
+     - 37.5
+     - 5f0
+     - -3.12
+     - 0.79
+     - 216
+     - 8.4
+     - 31.0
+   * - fast_slow_passives
+     - 37.3
      - f0
-     - -4.6
-     - 26.3
+     - -0.55
+     - 1.02
+     - 321
+     - 26.7
+     - 39.2
+   * - tt_half_beta
+     - 39.4
+     - 5f0
+     - -1.40
+     - 0.92
+     - 266
+     - 5.4
+     - 34.6
 
 .. list-table:: The blocks in the macro's surroundings
    :header-rows: 1
@@ -76,42 +91,37 @@ read from settled records (drift 0.16 dB or less).
      - Vos against the core's null (mV)
      - f0 floor at C3 (dB)
    * - fast_hot_low
-     - 0.68
-     - 51.9
-     - 4.9
-     - -23.3
-     - 44.5
+     - 0.80
+     - 53.8
+     - 4.6
+     - +2.6
+     - 37.1
    * - slow_fast_passives
-     - 0.65
-     - 51.0
-     - 5.2
-     - -23.2
-     - 40.3
+     - 0.79
+     - 54.8
+     - 2.5
+     - -7.6
+     - 35.8
    * - fast_slow_passives
-     - 0.81
-     - 50.7
-     - 8.6
-     - -1.6
-     - 43.5
+     - 1.02
+     - 52.0
+     - 3.6
+     - +24.9
+     - 36.5
 
-The Vos settling column comes from a later ``signoff sim`` run of the detector testbench alone at
-the three crossings, on the working tree after commit b218a53, whose 24 ns record lets the final
-value settle (Design failures, detector settling read against a moving final value). The first
-run had read 4.3, 4.3 and 5.9 ns against a final value that was still moving.
+Every block works at every crossing, and every row that the configuration holds is met there: HRR
+37.3 dB or more, P3f0 -3.1 dBm or more, the fifth harmonic at D1 52 dB or more below A and Vos
+settled within 4.6 ns. The widest case is fast transistors with slow passives, where the drive is
+largest and the detector sets Vos 25 mV above the core's own f0 null, because the detector's gain
+follows the passives (wcs resistors, with a quarter of RE in rhigh) while the null follows the
+drive. f0 then limits HRR, at 37.3 dB. Slow transistors with fast passives, which missed HRR and
+P3f0 narrowly before the detector and output changes (29.9 dB and -6.06 dBm on commit 36b062b),
+now read 37.5 dB and -3.12 dBm.
 
-Every block works at every crossing. Fast transistors with slow passives take 8.6 ns to settle
-Vos against the detector's own row of 6 ns, as tt (6.7 ns) and slow (8.6 ns) do. That case
-stands in signoff/pending beside the detector's row.
-Slow transistors with fast passives miss two rows of the
-specification narrowly, HRR at 29.9 dB against 30 dB and P3f0 at -6.06 dBm against -6 dBm. There
-the detector sets Vos 23 mV below the core's own f0 null, because its gain follows the passives
-while the null follows the transistors, and f0 limits HRR. Both misses stand in signoff/pending.
-The neutralization junctions hold the f0 left at the core's null 40 dB or more below 3f0 at C3 at
-every crossing, so the miss is one of Vos, not of the neutralization.
+With half the forward gain at tt, P3f0 moves from -1.27 to -1.40 dBm (0.13 dB) against the tone
+run at tt with the same record, because both tails are now compensated for their base currents
+(Design review, case 23). HRR moves from 42.5 to 39.4 dB, limited by 5f0 in both runs.
 
-With half the forward gain at tt, HRR falls from 37.2 to 33.7 dB and P3f0 from -3.1 to -4.6 dBm.
-The loss of output comes from the bias mirrors, which have no beta helpers (Design review, case
-23).
-
-The output block testbench, which still drives its block from stand-in current sources, gives
--1.0 to +2.9 dBm at the band edges at these crossings, so the output pair itself is not the limit.
+The output block testbench, which still drives its block from stand-in current sources and its own
+inductors, gives -1.7 to +1.9 dBm at 11.7 and 13.3 GHz at these crossings, with a quiet tail of
+10.0 to 10.8 mA.

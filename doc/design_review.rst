@@ -162,18 +162,18 @@ results table is named.
      - core_block (vos_mv, c3_f0_mv, c3_f0_deg, core_null_mv) against tone (vos_mv, a_d1_v,
        c3_f0_mv, c3_f0_deg); the row core_f0_floor of signoff/addit_core.toml; model_agreement
    * - 16
-     - The input pair's VCE peaked at 1.91 V at fast and +5 dBm, against a BVCEO of 1.4 V
-       minimum and 1.6 V typical.
+     - The input pair's VCE peaked at 1.91 V at fast and +5 dBm; the kit's process specification
+       gives npn13G2 a BVCEO of 1.4 V minimum and 1.6 V typical.
      - medium
-     - The shift resistor lifts the tail by about 0.1 V and the pair's bases are fed through
-       about 1 kohm instead of 3.9 kohm. The input pair peaks at 1.59 V at fast and +5 dBm and at
-       1.66 V at fast and 13.3 GHz, where A is largest, and its average is 1.24 V or less. The
-       peak is taken as safe. It falls where the device's own base is at the bottom of its swing,
-       so the device carries little current then, and its base sees about 1 kohm to a biased node
-       rather than the open base that BVCEO assumes, so the small avalanche current cannot lift
-       the base and multiply itself. The collector-base voltage at the peak stays well below the
-       BVCBO of 3.8 V minimum.
-     - tone prints vce_avg and vce_peak of the input, core and output groups
+     - The pair's bases sit on a divider at 0.9 of VDD, which lifts the tail to about 0.6 V at
+       fast, where A is largest. The input pair peaks at 1.47 V (tt, 13.3 GHz) and 1.41 V at fast
+       and 13.3 GHz, and its average is 1.0 V or less. Each base sees about 1 kohm to a biased
+       node rather than the open base that BVCEO assumes. The price is VBC: at slow the pair's
+       VBC peaks at 0.48 V at 0 dBm and 0.65 V at +5 dBm, above the plan's 0.3 V. The forward
+       base-collector current at -20 C is part of every simulation, and the figures at slow and
+       +5 dBm keep their margins, so the divider was not lowered, which would take the same
+       voltage from the sinks' 0.36 V of VCE.
+     - tone prints vce_avg and vce_peak of each group; the input testbench prints vbc_max_v
    * - 17
      - quiet raised EN at 1 ns and kicked at 4 ns, before the macro had woken, so the kick reached
        the output at 1.3 uV.
@@ -229,25 +229,27 @@ results table is named.
      - The bias depended on beta. With half beta the output tail fell from 7.15 to 6.01 mA and
        P3f0 by 1.5 dB.
      - medium
-     - Not fixed in the drawn cells. The core's tail mirror keeps its 1:36 ratio, because a beta
-       helper needs two VBE of headroom that 1.425 V does not leave, and the core's base
-       currents still flow through R1 and R2. With the forward gain halved at tt, HRR falls from
-       37.2 to 33.7 dB and P3f0 from -3.1 to -4.6 dBm (Crossings).
+     - The output pair runs on four nx = 10 HBT sinks mirrored 1:20 from a reference whose own
+       base current through 1.7 kohm cancels the sinks' base current, and the input tail is
+       compensated the same way with 10.4 kohm. In a DC testbench half beta moves either tail by
+       0.2% or less. The core's tail mirror keeps its 1:36 ratio, because a beta helper needs two
+       VBE of headroom that 1.425 V does not leave.
      - the tt_half_beta run of make crossings (Crossings)
    * - 24
      - The output pair's bases were fed at DC through 2.2 kohm from a 4.6 kohm node, close to an
        open base, while VCE peaked at 1.54 V.
      - medium
-     - Not fixed. The peak is 1.53 V at fast and +5 dBm and 1.42 V at tt, under the 1.6 V
-       typical BVCEO, and the average is 1.35 V at worst. A replica at the pair's own density
-       needs about 1 mA that the bias distribution does not provide.
-     - tone prints vce_peak_output_v
+     - The bases sit on a resistive divider at 0.86 of VDD, about 1.15 kohm at DC, switched off in
+       sleep by an NMOS in its lower leg, and the input pair's bases on one at 0.9 of VDD, about
+       1 kohm. The output pair's VCE peaks at 1.25 V at slow and 1.20 V at fast, and the output
+       swing at fast is 0.45 V differential at most.
+     - tone prints vce_peak_output_v and line3_mv
    * - 25
      - P3f0 at slow and 0 dBm was 0.17 dB from the specification's -6 dBm at the band centre.
      - medium
-     - More drive (twelve input sinks), a larger output tail and tanks retuned for the extracted
-       core. P3f0 at slow and 12.5 GHz is -5.6 dBm, and the upper band edge at slow still misses
-       (attempts in doc/attempts/p3f0_band.rst).
+     - A larger input tail, an output stage fed through 123 fF and tailed by 11 mA, and LIN and
+       LMID retuned, from a ledger of dB per mW (doc/attempts/p3f0_band.rst). P3f0 is -4.2 dBm or
+       more at every corner and band edge.
      - p3f0 and p3f0_band
 
 Review of the changes to the architecture
@@ -321,3 +323,75 @@ done with each follow.
      - low
      - 50 um wide and 0.5 um long, about 4 ohm.
      - the netlist; no drawn macro exists
+
+Review of the plan for closing the rows
+---------------------------------------
+
+The work on commit a44fafe was read from the tone records of a clean-clone ``make check``, stage
+by stage, and the plan for closing the rows was then read by a reviewer who had no part in it. The
+cases below held for the plan as first drafted. The fix column gives the figures of the design as
+it stands, from ``signoff sim`` runs of the tone testbench (20 ns records) and of the core and
+detector testbenches on commit 19c3461 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - A voltage gain of 1.6 from C3 to the load would need a 12 to 13 mA output tail, and at
+       fast 0.56 to 0.61 V at the load and a VCE of 1.60 to 1.63 V, because the 23 ohm tail gave
+       only 7.7 to 9.4 mA and the stage was current-limited.
+     - high
+     - No gain budget. The output pair runs on 11 mA of HBT sinks and is fed through 123 fF, and
+       the load over C3 is 1.20 (slow) to 1.58 (fast) at 0 dBm. The swing at fast is 0.45 V
+       differential at most (13.3 GHz), and the output pair's VCE peaks at 1.25 V.
+     - p3f0_band; tone prints line3_mv and vce_peak_output_v
+   * - 34
+     - Stagger tuning cannot hold 3f0 at C3 flat within 1.5 dB across the band, because the D1
+       tank and the 3f0 tanks move together with the corner, and tuning LIN up for slow raises
+       the input pair's VCE at fast and 13.3 GHz.
+     - high
+     - No flatness budget. The weak cases were budgeted: P3f0 at slow and 13.3 GHz is -3.22 dBm and
+       at fast and 11.7 GHz -4.17 dBm. The input pair's VCE peaks at 1.41 V at fast and 13.3 GHz.
+     - p3f0_band; tone prints vce_peak_input_v
+   * - 35
+     - Spending current on gain and on a low-Q D1 tank would take tt to 41 to 42 mW.
+     - high
+     - A ledger of dB of P3f0 per mW at the two weak cases (doc/attempts/p3f0_band.rst) put the
+       current into the input tail, which pays 1.4 to 1.7 dB/mW, against 0.07 to 0.28 dB/mW for the
+       core and output tails. Active power at tt is 35.0 mW.
+     - power; the ledger
+   * - 36
+     - The detector's line Vos(A) crossed zero at -38, -55 and -22 mV, so Vos sat 8 to 25 mV under
+       the core's null and f0 at C3 reached 33 mV at fast and -5 dBm. The draft also put the
+       detector's settling after the tuning.
+     - high
+     - The detector's offset came from the sink currents' drop in R1 and R2, which follows the
+       sheet resistance (Design failures). The follower and replica currents were doubled from a
+       master line of half the width, R2 halved, a quarter of RE made rhigh, and R1 and RE fitted
+       to the core's null at the three corners. From -5 to +5 dBm Vos is within -1.8 to +6.0 mV of
+       the core's null (the 3 mV aim is missed at 0 dBm at tt and slow), f0 at C3 is 7.4 mV at
+       most, and HRR over the input range is 36.1 dB or more (slow, -5 dBm). The settling was done
+       first, and the detector testbench settles in 5.0 ns at slow.
+     - hrr_input_range; the core testbench's vos_mv against core_null_mv; detector_settle
+   * - 37
+     - The core testbench, the model's band fit, detector runs over a wider drive and the model
+       fault's rerun would take ``make check`` to about 200 CPU-minutes.
+     - high
+     - The tone testbench records 14 ns instead of 20 ns, now that Vos settles in a few
+       nanoseconds. Every drift row still holds (0.20 dB at most, at slow, against 0.3 dB), and
+       HRR and P3f0 read within 0.13 dB of the 20 ns record at every corner and drive.
+     - the closing notes' CPU times; tone_settled, tone_range_settled, tone_mismatch_settled
+   * - 39
+     - The draft quoted sample 4 for the mismatch run, while the failing sample was 11, whose 2f0
+       the output stage already attenuated by 5 dB.
+     - low
+     - The 2f0 trap across the output pair's bases was sized on copies of samples 11 and 13. Over
+       the row's 16 seeds the worst sample reads 35.7 dB, and over 48 seeds 34.2 dB, with the 32
+       seeds beyond the row never tuned on (doc/attempts/hrr_mismatch.rst).
+     - hrr_mismatch; the 48-sample run

@@ -36,6 +36,28 @@ Core bias resistors loaded the f0 tank
    The 1 kohm bias resistors of Q1 and Q2 sit across D1 at f0 through the 400 fF coupling
    capacitors. With the detector they held A at 0.36 V at 0 dBm. They were raised to 2.5 kohm.
 
+2f0 from the area draw of the quad
+   In the mismatch run on commit a44fafe, seed 11 put 23.1 mV of differential 2f0 on C3 against
+   1.4 mV nominal, and HRR fell to 26.7 dB. The kit's draw scales each instance's area, and with it
+   the emitter resistance (7.1 ohm at nx = 4). Near the current peaks of the quad, about 1.5 mA per
+   emitter, a 10% larger area moves VBE by 7.3 mV rather than the 2.5 mV it moves at low current, so
+   an area draw makes about twice the 2f0 of a plain offset of the same draw: 3.8 and 5.7 mV at C3
+   per 10% on the Q1 and Q2 pair and on the Q3 and Q4 pair. In seed 11 both pairs are drawn the same
+   way and their 2f0 adds. Changing one device at a time and fitting the 16 samples showed that the
+   neutralizers, the input pair, the output pair and the detector followers add less than 1 mV
+   each. A series trap at 2f0 (2 nH and 20 fF) across the output pair's bases now rejects it, and
+   the worst of 48 samples reads 34.2 dB (doc/attempts/hrr_mismatch.rst). The units of each quad
+   device were not made separate instances, because nothing in the design wants that for its own
+   sake.
+
+Deeper f0 floor traded for a faster Vos
+   Cutting the coupling to Q1 and Q2 from 400 to 300 fF (Detector and bias, settling) and the
+   larger drive of the new input stage left more f0 in quadrature, which no Vos removes: the core's
+   f0 floor at 0 dBm fell from 41.1 to 35.7 dB at tt and from 41.2 to 36.1 dB at slow
+   (``signoff sim`` of the core testbench on the working tree of commit ffb18e4). The row
+   core_f0_floor of the drawn core still holds its 35 dB.
+
+
 Input block
 -----------
 
@@ -90,6 +112,20 @@ A too large at +5 dBm
    pair still does not limit hard enough, so A spans about 1.6 dB from 0 to +5 dBm and HRR at
    +5 dBm stays near 24 dB.
 
+Input tail bias through the detector's mirror
+   The input pair's bases took their DC from IBIN through 1 kohm and the shift resistor, and the
+   pair's rectified base current moved IBIN, so the tail settled with a 3 ns time constant after a
+   step of the drive and IBIN left the detector's PMOS about 0.15 V at slow. The bases now sit on a
+   divider at 0.9 of VDD, switched off in sleep by an NMOS in its lower leg. A PMOS switch at the top
+   was tried first, and its 0.4 kohm at slow moved the divider from 0.89 to 0.835.
+
+Input pair VBC at slow
+   With the larger drive of the new tail, the input pair's VBC peaks at 0.48 V at slow and 0 dBm and
+   0.64 V at +5 dBm, above the plan's 0.3 V. The divider was not lowered, because each 0.07 V off
+   VBC takes the same from the sinks' headroom, which is 0.36 V at slow. The case is argued in the
+   design review.
+
+
 Detector and bias
 -----------------
 
@@ -143,6 +179,36 @@ Ripple read with settling
    Peak-to-peak over a 1 ns window still held settling drift and read 2.6 mV. Ripple is taken over
    the last period of a 6 ns run, 0.16 mV.
 
+Vos offset that moved with the sheet resistance
+   The detector's line Vos(A) crossed zero at -38, -55 and -22 mV (tt, slow, fast) instead of at
+   the core's null, so Vos sat 8 to 25 mV under the null and f0 at C3 reached 33 mV at fast and
+   -5 dBm. The replica's 400 uA flowed through R1 and the followers' 200 uA through R2 of nearly the
+   same value, which left a term of about -190 mV in Vos that scales with the rppd sheet
+   resistance, and the replica's higher current density put back a term of about +150 mV that
+   scales with temperature. The two cancel at one corner only. The followers now run at 200 uA
+   each from a master line of half the width, the replica at 800 uA, and R1 and RE are fitted to
+   the core's own null line at the three corners.
+
+Detector gain fell with temperature
+   The slope of Vos against A was 372, 338 and 304 mV/V at slow, tt and fast, while the core's null
+   needs about 270 mV/V at every corner. The followers' peak shortfall and the emitter resistances
+   of the followers and replica (VT/I, about 40% of RE) grow with VT. A larger tap or a smaller hold
+   capacitor did not change the ratio between corners. A quarter of RE is now rhigh, whose negative
+   temperature coefficient raises the gain when hot, and the replica's higher current keeps its
+   emitter resistance small. Over -5 to +5 dBm Vos now stays within -1.8 to +6.0 mV of the
+   core's null at every corner, against -8 to -25 mV before (``signoff sim`` of the core testbench
+   at -5, 0 and +5 dBm on the working tree of commit ffb18e4). The 3 mV aim is missed at 0 dBm at tt
+   and slow, where the null bends away from a straight line.
+
+Detector settling held by the core's base networks
+   With R2 at 0.96 kohm, VB2 charged the core's b1 and b2 networks (2.5 kohm into 400 fF) from
+   about 1.3 kohm, and Vos kept a tail of 2 to 3 ns, so it settled within 1 mV in 8.56 ns at slow
+   and 6.72 ns at tt. R2 was halved at twice the follower current, which keeps the DC level of
+   VB2, and the coupling capacitors of Q1 and Q2 were cut to 300 fF. Halving the base resistors
+   instead cost 0.35 dB of drive at slow. The detector testbench now settles in 5.0 ns at slow,
+   2.9 ns at tt and 2.1 ns at fast (``signoff sim`` on commit 19c3461).
+
+
 Output block
 ------------
 
@@ -175,6 +241,20 @@ Output pair starved of drive in the macro
    about a quarter of that at A = 0.36 V, and the output fell to -20 dBm. The core tail was raised
    to 6.3 mA and A to about 0.75 V (see the input block), which gives -3.1 dBm at tt and -5.5 dBm
    at slow in the ``make check`` run of the results table.
+
+Output stage short of current and sensitive to beta
+   The 23 ohm tail resistor carried 7.7, 8.5 and 9.4 mA (slow, tt, fast) rather than 12 mA, and
+   the pair's bases hung on 2.2 kohm from IBO, so half beta took P3f0 at tt down by 1.5 dB. The 75 fF
+   coupling capacitors passed only 65% of C3 to the bases. The tail is now four nx = 10 sinks at 11
+   mA, mirrored 1:20 from a reference whose own base current through 1.7 kohm cancels the sinks'
+   base current, the bases sit on a divider of about 1.15 kohm, and the coupling is 123 fF. Half
+   beta now moves P3f0 by 0.13 dB.
+
+A pmos mirror in triode at slow
+   The first 0.55 mA reference of the output block used a 10/1 um hv PMOS, whose threshold near
+   0.9 V at ss and -20 C left its gate at 0.08 V, and the tail fell to 6.4 mA. A 24/0.5 um diode
+   fixed it.
+
 
 Benches
 -------
@@ -225,6 +305,12 @@ Post script could not take f0 from the deck
 Expressions in ``.meas``
    ngspice's ``meas ... avg`` takes a vector, not a sum of vectors, so the per-branch currents of
    pd were first unmeasured. They are formed with ``let`` before the measure.
+
+Input testbench record too short for the larger drive
+   With the new input tail the fifth harmonic at D1 still moved by 0.41 dB between the windows
+   ending at 6 and 10 ns at slow, above the row's 0.3 dB. The record now ends at 16 ns, where the
+   change is 0.04 dB.
+
 
 Layout
 ------

@@ -2,12 +2,13 @@
 
 ADDIT is a hard-macro frequency tripler for the LO chain of a duty-cycled millimetre-wave
 transceiver in IHP SG13G2. A differential 12.5 GHz reference enters a soft-limiting input pair
-whose f0 tank restores a clean sinusoid of about 0.75 V peak differential at D1. That sinusoid
+whose f0 tank restores a clean sinusoid of about 0.9 V peak differential at D1. That sinusoid
 drives a core of four npn13G2 pairs shaped to a third-order trans-characteristic (the cubic core
 of the paper on the E-band sextupler, Section IV), so that the core ideally makes only the third
 harmonic. An envelope detector sets the offset Vos between the two core pairs from the measured
-drive amplitude, which keeps f0 suppressed across input power. A resistor-tailed output pair with
-a 3f0 tank delivers 37.5 GHz into 100 ohm differential. EN low puts the macro to sleep, and the
+drive amplitude, which keeps f0 suppressed across input power. An output pair on an 11 mA
+current-sink tail, with a 2f0 trap across its bases and a 3f0 tank, delivers 37.5 GHz into 100 ohm
+differential. EN low puts the macro to sleep, and the
 bias reference current comes from the user.
 
 ```
