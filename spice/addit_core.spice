@@ -2,7 +2,7 @@
 
 * full-drive coupling to q1 and q2
 * 300 fF, because these capacitors set the pole that VB2 charges after a step of the drive
-* (2.5 kohm from VB2 with the detector's own source); 400 fF held Vos 6 ns from its final value at slow
+* (2.5 kohm from VB2 with the detector's own source); with 400 fF Vos took 6 ns to settle at slow
 xcc1 D1P b1 cap_cmim w=14.1e-6 l=14.1e-6
 xcc2 D1N b2 cap_cmim w=14.1e-6 l=14.1e-6
 * 2.5 kohm, because the bias resistors sit across d1 at f0 through the coupling capacitors

@@ -65,9 +65,9 @@ xren holdn remid VSS rppd w=1u l=1.14u b=0
 xrhigh remid repemit VSS rhigh w=12u l=0.5u b=0
 
 * collector loads and filter
-* VB2 charges the core's b1 and b2 networks (2.5 kohm into 400 fF each), so R2 is about 0.5 kohm at 400 uA;
+* VB2 charges the core's b1 and b2 networks (2.5 kohm into 300 fF each), so R2 is about 0.5 kohm at 400 uA;
 * at twice that resistance the networks' pole left a 3 ns tail on Vos
-* R1 and RE are fitted to the core's null line, about 0.27 A + 25 mV, at the three corners
+* R1 and RE are fitted to the core's null line, about 0.27 A + 15 mV, at the three corners
 xr2 VDD detcol VSS rppd w=1u l=1.59u b=0
 xr1 VDD repcol VSS rppd w=1u l=1.31u b=0
 xc2 VDD detcol cap_cmim w=11u l=11u
@@ -78,7 +78,7 @@ xcf2 VB2 VSS cap_cmim w=9.5u l=9.5u
 xcf1 VB1 VSS cap_cmim w=9.5u l=9.5u
 
 * follower sinks from the master line
-* 200 uA a follower and 800 uA in the replica, which then moves by under 30 mV of VBE as the RE current grows
+* 200 uA a follower and 800 uA in the replica, whose VBE then moves by only a few mV as the RE current grows
 xmsp sinkp IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=2 as=24p ad=24p ps=164u pd=164u
 xmsn sinkn IREF VSS VSS sg13_hv_nmos w=80u l=1u ng=2 as=24p ad=24p ps=164u pd=164u
 xmsr sinkr IREF VSS VSS sg13_hv_nmos w=320u l=1u ng=4 as=96p ad=96p ps=656u pd=656u

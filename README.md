@@ -139,13 +139,11 @@ and signoff/addit_detector.toml, and every bench of signoff/addit.toml simulates
 ## Pending
 
 The whole tripler works at transistor level at every corner, with the drawn core and detector
-extracted, and its Verilog-A model agrees with the transistors at every corner. Two binding rows
-are still missed: the 3f0 output at the upper band edge at slow, and the worst HRR of the mismatch
-run. The drawn detector's own settling row is missed at tt and slow, where Vos follows a step of
-the drive through the pole of the core's base networks. Each stands in signoff/pending with its
-reason and figure, and CI prints that list after every run. The attempts on the missed rows are
-recorded in doc/attempts/. The model's stretch row on HRR from -5 to +5 dBm is printed and missed
-at -5 dBm.
+extracted, and every binding row of the specification is met there, the mismatch run included.
+signoff/pending lists what is still open, and CI prints it after every run. The attempts on the
+rows that were missed are recorded in doc/attempts/. The detector's Vos stays within 6 mV of the
+core's own f0 null from -5 to +5 dBm at every corner, short of the 3 mV that the design aims at
+(Design failures, detector gain fell with temperature).
 
 ## Documents
 
