@@ -154,13 +154,15 @@ class Knob:
     """One model parameter turned until one figure of the model matches the transistors'.
 
     A knob of kind "log" moves on a power law (the figure scales with the parameter), one of
-    kind "linear" on a straight line. Each step is a secant through the last two trials, with the
+    kind "linear" on a straight line, and one of kind "angle" on a straight line to a figure in
+    degrees, read within half a turn of its target so that a phase near 180 degrees does not wrap
+    into a step of a whole turn. Each step is a secant through the last two trials, with the
     slope held within a factor of 4 of the first guess and the step within `largest`, because the
     other knobs move the figure too.
     """
 
     def __init__(self, name, value, target, kind="log", slope=1.0, low=None, high=None, largest=None):
-        if kind not in ("log", "linear"):
+        if kind not in ("log", "linear", "angle"):
             raise ValueError(f"unknown knob kind {kind}")
         if kind == "log" and (value <= 0 or target <= 0):
             raise MeasurementError(f"{name}: a power-law knob needs positive value and target")
@@ -173,14 +175,19 @@ class Knob:
         return math.log(x) if self.kind == "log" else x
 
     def error(self, figure):
+        if not math.isfinite(figure):
+            raise MeasurementError(f"{self.name}: the model's figure is {figure}")
         if self.kind == "log":
             if figure <= 0:
                 raise MeasurementError(f"{self.name}: the model's figure is {figure}")
             return math.log(self.target / figure)
+        if self.kind == "angle":
+            return (self.target - figure + 180) % 360 - 180
         return self.target - figure
 
     def update(self, figure):
-        x, y = self._map(self.value), self._map(figure)
+        x = self._map(self.value)
+        y = self.target - self.error(figure) if self.kind == "angle" else self._map(figure)
         if self.last is not None:
             dx, dy = x - self.last[0], y - self.last[1]
             if abs(dx) > 1e-12 * max(abs(x), 1e-30):
@@ -189,8 +196,10 @@ class Knob:
                     self.slope = min(max(slope / self.guess, 0.25), 4.0) * self.guess
         self.last = (x, y)
         step = (self._map(self.target) - y) / self.slope
-        step = max(min(step, self.largest), -self.largest)
-        value = math.exp(x + step) if self.kind == "log" else x + step
+        self.move(x + max(min(step, self.largest), -self.largest))
+
+    def move(self, x):
+        value = math.exp(x) if self.kind == "log" else x
         if self.low is not None:
             value = max(value, self.low)
         if self.high is not None:
@@ -198,27 +207,97 @@ class Knob:
         self.value = value
 
 
-def calibrate(knobs, simulate, tolerance, iterations):
+def scaled(knobs, figures, tolerance):
+    """Parameters in units of the change that moves their own figure by its tolerance at the first
+    guess of the slope, the errors left in tolerances, and the size of that unit."""
+    names = list(knobs)
+    unit = np.array([tolerance[name] / abs(knobs[name].guess) for name in names])
+    x = np.array([knobs[name]._map(knobs[name].value) for name in names]) / unit
+    wanted = np.array([knobs[name].error(figures[name]) / tolerance[name] for name in names])
+    return x, wanted, unit
+
+
+def place(knobs, x, unit):
+    for knob, value in zip(knobs.values(), x * unit):
+        knob.move(value)
+
+
+def probe(knobs, figures, tolerance, run):
+    """Jacobian of the figures on the parameters, both scaled, from one run with each knob moved by
+    half its largest step; a knob that its bound stops is moved the other way."""
+    x, wanted, unit = scaled(knobs, figures, tolerance)
+    jacobian = np.zeros((len(x), len(x)))
+    for index, knob in enumerate(knobs.values()):
+        moved = x.copy()
+        moved[index] += knob.largest / 2 / unit[index]
+        place(knobs, moved, unit)
+        if scaled(knobs, figures, tolerance)[0][index] <= x[index]:
+            moved[index] = x[index] - knob.largest / 2 / unit[index]
+            place(knobs, moved, unit)
+        actual = scaled(knobs, figures, tolerance)[0]
+        jacobian[:, index] = (wanted - scaled(knobs, run(), tolerance)[1]) / (actual[index] - x[index])
+    place(knobs, x, unit)
+    return jacobian
+
+
+def coupled_step(knobs, figures, tolerance, state):
+    """Moves knobs whose figures each follow several of them by one Newton step on a Jacobian that
+    each run corrects by the rank-one change that explains its last step (Broyden's update). The
+    step is shortened as a whole, keeping its direction, until no knob moves further than its
+    `largest`. `state` carries the Jacobian and the last run from one call to the next."""
+    x, wanted, unit = scaled(knobs, figures, tolerance)
+    if "x" in state:
+        moved = x - state["x"]
+        if moved @ moved > 0:
+            jacobian = state["jacobian"]
+            change = state["wanted"] - wanted
+            state["jacobian"] = jacobian + np.outer(change - jacobian @ moved, moved) / (moved @ moved)
+    state["x"], state["wanted"] = x, wanted
+    step = np.linalg.lstsq(state["jacobian"], wanted, rcond=None)[0]
+    largest = np.array([knob.largest for knob in knobs.values()]) / unit
+    over = np.max(np.abs(step) / largest)
+    if over > 1:
+        step = step / over
+    place(knobs, x + step, unit)
+
+
+def calibrate(knobs, simulate, tolerance, iterations, coupled=False):
     """Turn every knob together until each figure is within its tolerance, or the runs run out.
 
     `knobs` maps a figure name to its Knob, `simulate` takes {parameter: value} and returns the
     model's figures, `tolerance` maps a figure name to the largest error left (relative for
-    power-law knobs, absolute for linear ones). Returns the parameters of the best run, its
-    figures, its residual (the largest error over its tolerance, 1 or less when converged) and
-    the number of runs.
+    power-law knobs, absolute for linear ones). Each knob takes its own secant step, or with
+    `coupled` all of them take Newton steps together, on a Jacobian probed from the first run.
+    Returns the parameters of the best run, its figures, its residual (the largest error over its
+    tolerance, 1 or less when converged) and the number of runs.
     """
     best = None
-    for count in range(1, iterations + 1):
+    state = {"count": 0}
+
+    def run():
         parameters = {knob.name: knob.value for knob in knobs.values()}
         figures = simulate(parameters)
         missing = [name for name in knobs if name not in figures]
         if missing:
             raise MeasurementError(f"the model run gave no {', '.join(missing)}")
         residual = max(abs(knob.error(figures[name])) / tolerance[name] for name, knob in knobs.items())
+        nonlocal best
         if best is None or residual < best[2]:
             best = (parameters, figures, residual)
-        if residual <= 1:
+        state["count"] += 1
+        return figures
+
+    while state["count"] < iterations:
+        figures = run()
+        if best[2] <= 1 or state["count"] >= iterations:
             break
-        for name, knob in knobs.items():
-            knob.update(figures[name])
-    return best[0], best[1], best[2], count
+        if not coupled:
+            for name, knob in knobs.items():
+                knob.update(figures[name])
+            continue
+        if "jacobian" not in state:
+            if state["count"] + len(knobs) >= iterations:
+                break
+            state["jacobian"] = probe(knobs, figures, tolerance, run)
+        coupled_step(knobs, figures, tolerance, state)
+    return best[0], best[1], best[2], state["count"]

@@ -29,14 +29,15 @@ CORE_FIGURES = ["vos_mv", "a_d1_v", "c3_f3_mv", "c3_f5_mv", "core_null_mv", "f0_
                 "f0_floor_db", "d1_deg", "out_f0_gain_db", "out_f3_gain_db", "p_dc_mw"]
 
 # first guesses of the fitted parameters, and the fixed ones: the DC tails of the core and the
-# output pair, and their output capacitances, which put the model's 3f0 tanks at 39 GHz as the
-# network tunes the drawn ones at tt; third_at_fit and fifth_at_fit become i_third and i_fifth
+# output pair, and their output capacitances, which with the network's inductors put the model's
+# 3f0 tanks near 40 GHz at c3 and 39 GHz at the output; third_at_fit and fifth_at_fit become
+# i_third and i_fifth
 START = {
-    "input": {"i_tail": 4.2e-3, "v_limit": 0.13, "c_d1": 146e-15},
-    "core": {"nu": 1.1, "mu": 2.5, "third_at_fit": 1.2e-3, "fifth_at_fit": 0.2e-3, "c_feed": 0.86e-15,
+    "input": {"i_tail": 5.9e-3, "v_limit": 0.15, "c_d1": 145e-15},
+    "core": {"nu": 1.3, "mu": 2.9, "third_at_fit": 1.4e-3, "fifth_at_fit": 0.22e-3, "c_feed": 1.4e-15,
              "c_c3": 71e-15, "i_tail": 6.3e-3},
-    "detector": {"i_rest": 2e-3},
-    "output": {"g_m": 30e-3, "i_limit": 20e-3, "i_bias": 8e-3, "c_out": 80e-15},
+    "detector": {"i_rest": 3e-3},
+    "output": {"i_limit": 14e-3, "v_limit": 0.21, "tau_in": 4e-12, "i_bias": 11e-3, "c_out": 80e-15},
 }
 
 
@@ -149,6 +150,7 @@ def transistor_targets(runner):
     folder = runner.run("transistor/core_block", "core_block.sp")
     core = read_figures(folder / "run.log", CORE_FIGURES)
     transistor = {**output_figures(folder / "core_tone.txt"), "p_dc_mw": core["p_dc_mw"]}
+    core["out_f5_gain_db"] = 20 * math.log10(transistor["line5_mv"] / core["c3_f5_mv"])
     folder = runner.run("transistor/detector_block", "detector_block.sp")
     step = detector.measure(folder / "detector.txt")
     time, record = read_record(folder / "detector.txt", ["vb1", "vb2", "c3p", "c3n"])
@@ -172,7 +174,7 @@ def fit(runner, core, step, tau_envelope, start):
         "a_d1_v": Knob("input.i_tail", START["input"]["i_tail"], core["a_d1_v"]),
         "a_ratio": Knob("input.v_limit", START["input"]["v_limit"], step["a_high_v"] / step["a_low_v"],
                         slope=0.5, low=5e-3, high=2.0),
-        "d1_deg": Knob("input.c_d1", START["input"]["c_d1"], core["d1_deg"], kind="linear", slope=-2e14,
+        "d1_deg": Knob("input.c_d1", START["input"]["c_d1"], core["d1_deg"], kind="angle", slope=-2e14,
                        low=0, high=1e-12, largest=50e-15),
         "third_ratio_log": Knob("core.mu", START["core"]["mu"], math.log(step["third_ratio"]), kind="linear",
                                 slope=0.5, low=0, high=8, largest=1.0),
@@ -183,15 +185,19 @@ def fit(runner, core, step, tau_envelope, start):
         "floor_mv": Knob("core.c_feed", START["core"]["c_feed"], floor_mv),
         "core_null_mv": Knob("core.vos_null", core["core_null_mv"] * 1e-3, core["core_null_mv"],
                              kind="linear", slope=1e3, low=0.02, high=0.6, largest=0.02),
-        "out_f3_gain": Knob("output.g_m", START["output"]["g_m"], 10 ** (core["out_f3_gain_db"] / 20),
-                            slope=0.7),
-        "out_gain_ratio": Knob("output.i_limit", START["output"]["i_limit"],
+        "out_f3_gain": Knob("output.i_limit", START["output"]["i_limit"], 10 ** (core["out_f3_gain_db"] / 20)),
+        "out_gain_ratio": Knob("output.v_limit", START["output"]["v_limit"],
                                10 ** ((core["out_f0_gain_db"] - core["out_f3_gain_db"]) / 20),
-                               slope=0.5, low=1e-3, high=1.0),
+                               slope=0.3, low=0.02, high=5.0, largest=math.log(1.5)),
+        "out_fifth_db": Knob("output.tau_in", START["output"]["tau_in"],
+                             core["out_f5_gain_db"] - core["out_f0_gain_db"], kind="linear", slope=-7e11,
+                             low=0, high=20e-12, largest=3e-12),
     }
+    # the drive is held to 0.2% because the detector turns 1% of it into about 2.5 mV of Vos, which
+    # moves f0 at the output by 1 to 2 dB near the null
     tolerance = {name: 0.01 for name in knobs}
-    tolerance.update({"a_ratio": 0.003, "d1_deg": 1.0, "core_null_mv": 0.3, "slope_ratio": 0.02, "floor_mv": 0.03,
-                      "c3_f5_mv": 0.02, "out_gain_ratio": 0.02,
+    tolerance.update({"a_d1_v": 0.002, "a_ratio": 0.003, "d1_deg": 1.0, "core_null_mv": 0.3, "slope_ratio": 0.02,
+                      "floor_mv": 0.03, "c3_f5_mv": 0.02, "out_gain_ratio": 0.02, "out_fifth_db": 0.3,
                       "third_ratio_log": 0.02})
     state = {"count": 0, "done": {}}
 
@@ -213,40 +219,53 @@ def fit(runner, core, step, tau_envelope, start):
     held = {**constants, "detector": {**constants["detector"], "vos_zero": core["vos_mv"] * 1e-3,
                                       "vos_slope": 0.0, "vos_curve": 0.0}}
 
-    def simulate(values):
-        # the core stage starts where the drive stage ended, so its first run may be known already
+    def simulate(values, detector_run=True):
+        # each stage starts where the last one ended, so its first run may be known already
         key = tuple(sorted(values.items()))
-        if key in state["done"]:
-            return dict(state["done"][key])
+        known = state["done"].get(key)
+        if known and (not detector_run or "a_ratio" in known):
+            return dict(known)
         state["count"] += 1
         name = f"fit/{state['count']:02d}"
         (runner.folder / "fit").mkdir(parents=True, exist_ok=True)
         cards, held_cards = runner.folder / f"{name}.spice", runner.folder / f"{name}_held.spice"
         cards.write_text(model_cards(parameters_of(values), constants))
         held_cards.write_text(model_cards(parameters_of(values), held))
-        model = read_figures(runner.run(f"{name}_core", "core_block.sp", held_cards) / "run.log", CORE_FIGURES)
-        folder = runner.run(f"{name}_detector", "detector_block.sp", cards)
-        steps = detector.measure(folder / "detector.txt")
-        time, record = read_record(folder / "detector.txt", ["c3p", "c3n"])
-        model["third_ratio_log"] = math.log(third_ratio(time, record))
-        model["a_ratio"] = steps["a_high_v"] / steps["a_low_v"]
+        folder = runner.run(f"{name}_core", "core_block.sp", held_cards)
+        model = read_figures(folder / "run.log", CORE_FIGURES)
+        fifth = output_figures(folder / "core_tone.txt")["line5_mv"]
+        model["out_f5_gain_db"] = 20 * math.log10(fifth / model["c3_f5_mv"])
         model["floor_mv"] = model["c3_f3_mv"] / 10 ** (model["f0_floor_db"] / 20)
         model["out_f3_gain"] = 10 ** (model["out_f3_gain_db"] / 20)
         model["out_gain_ratio"] = 10 ** ((model["out_f0_gain_db"] - model["out_f3_gain_db"]) / 20)
+        model["out_fifth_db"] = model["out_f5_gain_db"] - model["out_f0_gain_db"]
         model["slope_ratio"] = model["f0_slope_uv_per_mv"] / model["c3_f3_mv"]
+        if detector_run:
+            folder = runner.run(f"{name}_detector", "detector_block.sp", cards)
+            steps = detector.measure(folder / "detector.txt")
+            time, record = read_record(folder / "detector.txt", ["c3p", "c3n"])
+            model["third_ratio_log"] = math.log(third_ratio(time, record))
+            model["a_ratio"] = steps["a_high_v"] / steps["a_low_v"]
         state["done"][key] = dict(model)
         return model
 
-    # the drive first, because every other figure moves with it; then the core and the output
-    # pair at that drive
-    first = {name: knobs[name] for name in ("a_d1_v", "a_ratio", "d1_deg")}
-    rest = {name: knob for name, knob in knobs.items() if name not in first}
-    frozen = {knob.name: knob.value for knob in rest.values()}
-    drive, _, drive_residual, drive_runs = calibrate(first, lambda values: simulate({**frozen, **values}),
-                                                     tolerance, iterations=6)
-    values, figures, residual, count = calibrate(rest, lambda values: simulate({**drive, **values}),
-                                                 tolerance, iterations=12)
-    return parameters_of({**drive, **values}), constants, figures, max(residual, drive_residual), state["count"]
+    # the drive first, because every other figure moves with it, then the core at that drive, and
+    # last the output pair on the core testbench alone; each of the pair's figures follows all
+    # three of its parameters, so they move together on a probed Jacobian
+    stages = [("a_d1_v", "a_ratio", "d1_deg"),
+              ("third_ratio_log", "c3_f3_mv", "c3_f5_mv", "slope_ratio", "floor_mv", "core_null_mv"),
+              ("out_f3_gain", "out_gain_ratio", "out_fifth_db")]
+    values = {knob.name: knob.value for knob in knobs.values()}
+    figures, residuals = {}, []
+    for names, iterations, coupled in zip(stages, (8, 12, 10), (False, False, True)):
+        stage = {name: knobs[name] for name in names}
+        detector_run = names != stages[-1]
+        fitted, found, residual, _ = calibrate(stage, lambda turned: simulate({**values, **turned}, detector_run),
+                                               tolerance, iterations, coupled)
+        values.update(fitted)
+        figures.update(found)
+        residuals.append(residual)
+    return parameters_of(values), constants, figures, max(residuals), state["count"]
 
 
 def main():

@@ -143,6 +143,90 @@ class Calibration(unittest.TestCase):
         with self.assertRaises(MeasurementError):
             calibrate(knobs, lambda v: {"other": 1.0}, {"level": 0.01}, iterations=3)
 
+    def test_refuses_garbled_model_figure(self):
+        for coupled in (False, True):
+            knobs = {"level": Knob("gain", 1.0, 2.0), "phase": Knob("cap", 1e-13, 10, kind="angle", slope=1e14)}
+            with self.assertRaises(MeasurementError):
+                calibrate(knobs, lambda v: {"level": math.nan, "phase": 5.0}, {"level": 0.01, "phase": 1},
+                          iterations=5, coupled=coupled)
+
+
+def phase_near_half_turn(values):
+    # a phase that crosses -180 degrees as the capacitance grows, read as the bench prints it
+    return {"phase": (-172.8 - 0.7e15 * (values["cap"] - 145e-15) + 180) % 360 - 180}
+
+
+def output_pair(values):
+    # a stand-in for the output pair: the 3f0 gain follows all three knobs, the f0 ratio the
+    # width and the delay, and the 5f0 ratio the delay and the width
+    gain, width, delay = values["current"], values["width"], values["delay"]
+    return {"level": 100 * gain * (0.2 / width) ** 0.8 * math.exp(-4e10 * delay),
+            "ratio": 0.3 * (width / 0.2) ** 0.6 * math.exp(4e10 * delay),
+            "fifth": -3 - 6e11 * delay + 4 * math.log(width / 0.2)}
+
+
+class Coupled(unittest.TestCase):
+    def test_angle_error_wraps(self):
+        knob = Knob("cap", 145e-15, -179, kind="angle", slope=-2e14)
+        self.assertAlmostEqual(knob.error(179), 2)
+        self.assertAlmostEqual(knob.error(-175), -4)
+        self.assertAlmostEqual(Knob("cap", 145e-15, 170, kind="angle").error(-170), -20)
+
+    def test_angle_knob_crosses_half_turn(self):
+        # the first step overshoots past -180 degrees, where the phase reads about +170
+        target = phase_near_half_turn({"cap": 152e-15})["phase"]
+        self.assertAlmostEqual(target, -177.7, delta=0.01)
+        for kind in ("angle", "linear"):
+            knob = Knob("cap", 145e-15, target, kind=kind, slope=-2e14, low=0, high=1e-12, largest=50e-15)
+            values, _, residual, _ = calibrate({"phase": knob}, phase_near_half_turn, {"phase": 0.1},
+                                               iterations=8)
+            if kind == "angle":
+                self.assertLessEqual(residual, 1)
+                self.assertAlmostEqual(values["cap"] / 152e-15, 1, delta=1e-3)
+            else:
+                self.assertGreater(residual, 10)
+
+    def test_recovers_cross_coupled_coefficients(self):
+        truth = {"current": 12e-3, "width": 0.17, "delay": 3.8e-12}
+        target = output_pair(truth)
+        tolerance = {"level": 0.001, "ratio": 0.001, "fifth": 0.01}
+
+        def knobs(current, width, delay):
+            return {"level": Knob("current", current, target["level"]),
+                    "ratio": Knob("width", width, target["ratio"], slope=0.3, low=0.02, high=5.0,
+                                  largest=math.log(1.5)),
+                    "fifth": Knob("delay", delay, target["fifth"], kind="linear", slope=-7e11, low=0,
+                                  high=20e-12, largest=3e-12)}
+
+        for start in ((14e-3, 0.21, 4e-12), (20e-3, 0.3, 7e-12)):
+            values, figures, residual, count = calibrate(knobs(*start), output_pair, tolerance, iterations=10,
+                                                         coupled=True)
+            self.assertLessEqual(residual, 1)
+            self.assertLessEqual(count, 7)
+            for name in truth:
+                self.assertAlmostEqual(values[name] / truth[name], 1, delta=5e-3)
+
+    def test_probe_turns_back_at_a_bound(self):
+        truth = {"current": 12e-3, "width": 0.17, "delay": 0.5e-12}
+        target = output_pair(truth)
+        knobs = {"level": Knob("current", 14e-3, target["level"]),
+                 "ratio": Knob("width", 0.21, target["ratio"], slope=0.3, low=0.02, high=0.21),
+                 "fifth": Knob("delay", 0.0, target["fifth"], kind="linear", slope=-7e11, low=0,
+                               high=20e-12, largest=3e-12)}
+        values, _, residual, _ = calibrate(knobs, output_pair, {"level": 0.001, "ratio": 0.001, "fifth": 0.01},
+                                           iterations=12, coupled=True)
+        self.assertLessEqual(residual, 1)
+        self.assertAlmostEqual(values["width"] / 0.17, 1, delta=5e-3)
+        self.assertAlmostEqual(values["delay"] / 0.5e-12, 1, delta=0.05)
+
+    def test_too_few_runs_to_probe(self):
+        knobs = {"level": Knob("current", 14e-3, 2.0), "ratio": Knob("width", 0.21, 0.3, slope=0.3)}
+        values, _, residual, count = calibrate(knobs, lambda v: output_pair({**v, "delay": 0}), {"level": 0.01,
+                                               "ratio": 0.01}, iterations=2, coupled=True)
+        self.assertEqual(count, 1)
+        self.assertGreater(residual, 1)
+        self.assertEqual(values, {"current": 14e-3, "width": 0.21})
+
 
 if __name__ == "__main__":
     unittest.main()
