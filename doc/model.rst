@@ -60,8 +60,17 @@ Envelope detector and bias (addit_detector_va)
    I_rest, is drawn by this module.
 
 Output pair (addit_output_va)
-   A tanh transconductor from C3 into the output tank,
-   i(OUTP) - i(OUTN) = b · I_out · tanh(v(C3P, C3N) / V_out), with C_out to VSS on each side.
+   The pair steers its tail current into the output tank, and its bases follow C3 through one
+   pole, which stands for the coupling capacitors into the bases' own capacitance and the 2f0 trap
+   across them,
+
+   tau_out dv_B/dt = v(C3P, C3N) - v_B,   i(OUTP) - i(OUTN) = b · I_out · tanh(v_B / V_out),
+
+   with a DC current of 11 mA split between the sides and C_out to VSS on each side. The 3f0 swing
+   at C3 drives the pair well into limiting, so the pair compresses the small f0 and 5f0 lines
+   that ride on it and turns part of each into the other through the 6f0 ripple of its gain. The
+   pole lowers 5f0 against f0 at the bases. Together they set the f0 and 5f0 lines at the load,
+   which are the worst spurs of the transistors at every corner.
 
 Fit
 ---
@@ -84,13 +93,22 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
 5. The remaining parameters are turned until the model's own core and detector testbenches match
    the transistors' figures at the operating frequency. The core testbench runs on the model with
    a detector card whose Vos is the transistors' own, so that the model core is fitted where the
-   transistors' core ran. The drive parameters are turned first, for at most six runs, because
-   every other figure moves with A, and then the core and output parameters, for at most twelve.
-   Each parameter moves its own figure by a secant step, and a stage stops when every figure is
-   within its tolerance. I_3 and I_5 are turned as the currents that flow at the fitted drive and
-   Vos (I_3 r³ and I_5 r⁵), so that a move of Vos_null or nu, which changes r there, leaves the 3f0
-   and 5f0 lines in place. fit_residual prints the largest error over its tolerance, and the row
-   model_fit holds it to 1.
+   transistors' core ran. The fit has three stages, each of which stops when every figure is
+   within its tolerance:
+
+   a. The drive (I_in, V_in, C_D1), for at most eight runs, because every other figure moves
+      with A. The phase of D1 is read within half a turn of the transistors' value, because at
+      slow it lies within 2 degrees of -180.
+   b. The core (I_3, I_5, nu, mu, C_ft, Vos_null) at that drive, for at most twelve runs. I_3 and
+      I_5 are turned as the currents that flow at the fitted drive and Vos (I_3 r³ and I_5 r⁵), so
+      that a move of Vos_null or nu, which changes r there, leaves the 3f0 and 5f0 lines in place.
+   c. The output pair (I_out, V_out, tau_out), for at most ten runs of the core testbench alone.
+
+   In stages a and b each parameter moves its own figure by a secant step. In stage c every
+   figure follows all three parameters, so the first run is followed by one run with each
+   parameter moved by half its largest step, and the Jacobian taken from them is solved for all
+   three together (Newton steps, with Broyden's update after each run). fit_residual prints the
+   largest error over its tolerance, and the row model_fit holds it to 1.
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -102,7 +120,7 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
    * - I_in
      - A at D1, 0 dBm
      - core
-     - 1%
+     - 0.2%
    * - V_in
      - ratio of A at +5 dBm to A at -5 dBm
      - detector
@@ -142,7 +160,11 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
    * - V_out
      - gain of the output pair at f0 over its gain at 3f0
      - core
-     - 1%
+     - 2%
+   * - tau_out
+     - gain of the output pair at 5f0 over its gain at f0
+     - core
+     - 0.3 dB
    * - Vos_0, k_1, k_2, A_0
      - (A, Vos) at -5, 0 and +5 dBm
      - core and detector
@@ -160,15 +182,29 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
      - core
      - exact
 
-C_C3 (71 fF) and C_out (80 fF) are not fitted: they put the model's 3f0 tanks at 39 GHz, where the
-network tunes the drawn ones at tt. The 3f0 phases at C3 and at the output are therefore not held,
-because the transistors' core and output pair add a delay that a capacitance would only mistune.
+A is held to 0.2% because the detector's line turns 1% of A into about 2.5 mV of Vos, which moves
+f0 at the load by 1 to 2 dB this close to the null. The gains of the output pair are the ratios of
+the lines at the load to the lines at C3 in the core testbench's run at the detector's own Vos, at
+f0, 3f0 and 5f0.
+
+C_C3 (71 fF) and C_out (80 fF) are not fitted. With the network's 201 pH and 105 pH they put the
+model's 3f0 tanks at about 40.5 GHz at C3 and 39 GHz at the output. The phases at C3 and at the
+output are not held, because the transistors' core and output pair add a delay that a capacitance
+would only mistune. The phase of the f0 and 5f0 lines at C3 against 3f0 (the angle of the
+product of the f0 and 5f0 phasors over the square of the 3f0 phasor) sets whether the output
+pair's mixing adds to each line or takes from it, and the model's sits 110 to 130 degrees from the
+transistors' at every corner. V_out and tau_out take up that difference at 0 dBm, so they are
+fitted values rather than readings of the circuit. For the same reason the output stage of the fit
+depends on the tuning at C3. With C_C3 of 77 fF, which puts that tank at 39 GHz, it did not
+converge within ten runs at tt and slow and left residuals of 7.4 and 14.9 (hand runs of the fit
+on the transistor runs of the model testbench on commit 19c3461).
 
 The fitted cards are written beside each run as addit_model_params.spice, with fit.json holding the
 transistors' figures, the model's figures at the end of the fit and the residual.
 
-The fitted values of the ``make check`` run on commit ecb59aa follow. The fit took 10, 11 and 17
-model runs at tt, slow and fast and left residuals of 0.83, 0.72 and 0.67.
+The fitted values of the ``signoff sim`` run of the model testbench at the three corners on commit
+438a038 (build/sim/model1) follow. The fit took 13, 15 and 14 model runs at tt, slow and fast and
+left residuals of 0.53, 0.57 and 0.80.
 
 .. list-table:: Fitted parameters
    :header-rows: 1
@@ -179,110 +215,115 @@ model runs at tt, slow and fast and left residuals of 0.83, 0.72 and 0.67.
      - fast
      - Unit
    * - I_in
-     - 4.233
-     - 3.975
-     - 4.369
+     - 5.842
+     - 5.827
+     - 5.927
      - mA
    * - V_in
-     - 128.5
-     - 121.8
-     - 138.2
+     - 148.5
+     - 147.6
+     - 154.3
      - mV
    * - C_D1
-     - 144.8
-     - 153.8
-     - 137.9
+     - 145.3
+     - 153.7
+     - 136.2
      - fF
    * - I_3
-     - 0.7789
-     - 0.6839
-     - 0.4902
+     - 1.508
+     - 1.447
+     - 1.230
      - mA
    * - I_5
-     - 0.1718
-     - 0.1606
-     - 0.09548
+     - 0.2575
+     - 0.2872
+     - 0.1782
      - mA
    * - nu
-     - 1.327
-     - 1.472
-     - 1.47
+     - 1.326
+     - 1.290
+     - 1.482
      - 
    * - mu
-     - 4.325
-     - 5.496
-     - 4.666
+     - 2.869
+     - 2.977
+     - 3.214
      - 
    * - C_ft
-     - 0.8807
-     - 0.8807
-     - 0.6286
+     - 1.440
+     - 1.459
+     - 1.197
      - fF
    * - A_null
-     - 0.7497
-     - 0.7108
-     - 0.6964
+     - 0.9279
+     - 0.9570
+     - 0.8216
      - V
    * - Vos_null
-     - 228.2
-     - 217
-     - 215.2
+     - 266.9
+     - 275.9
+     - 236.2
      - mV
    * - Vos_fit
-     - 215.5
-     - 209.4
-     - 190
+     - 271.7
+     - 280.7
+     - 238.8
      - mV
    * - A_0
-     - 0.7497
-     - 0.7108
-     - 0.6964
+     - 0.9279
+     - 0.9570
+     - 0.8216
      - V
    * - Vos_0
-     - 215.5
-     - 209.4
-     - 190
+     - 271.7
+     - 280.7
+     - 238.8
      - mV
    * - k_1
-     - 325.1
-     - 356.4
-     - 297.5
+     - 274.4
+     - 284.7
+     - 259.2
      - mV/V
    * - k_2
-     - -196
-     - -291.4
-     - -94.63
+     - -89.52
+     - -103.1
+     - -54.41
      - mV/V²
    * - tau_e
-     - 1.614
-     - 2.066
-     - 1.348
+     - 0.9551
+     - 1.190
+     - 0.8868
      - ns
    * - tau_b
-     - 0.9318
-     - 1.101
-     - 0.8134
+     - 0.7424
+     - 0.8245
+     - 0.6833
      - ns
    * - s
-     - 0.002536
-     - 0.002907
-     - 0.002877
+     - 0.000528
+     - 0.000672
+     - 0.000691
      - 
    * - I_rest
-     - 0.9558
-     - -0.4787
-     - 2.445
+     - 0.1026
+     - -1.378
+     - 1.506
      - mA
-   * - G_out
-     - 31.66
-     - 31.58
-     - 34.69
-     - mS
    * - I_out
-     - 110.9
-     - 56.71
-     - 25.1
+     - 12.37
+     - 11.14
+     - 19.71
      - mA
+   * - V_out
+     - 170.3
+     - 197.7
+     - 223.4
+     - mV
+   * - tau_out
+     - 3.838
+     - 2.200
+     - 5.883
+     - ps
 
 Comparison
 ----------
@@ -297,7 +338,7 @@ is read from the last 16 periods of a 20 ns record, and its change over the last
 the model's and the transistors', is held by model_settled (HRR to f0, 1 dB), model_hrr_settled and
 model_p3f0_settled (0.3 dB), and model_range_settled (0.3 dB, the model from -5 to +5 dBm).
 
-.. list-table:: Model against transistors at 0 dBm and 12.5 GHz (make check on commit ecb59aa)
+.. list-table:: Model against transistors at 0 dBm and 12.5 GHz (build/sim/model1, commit 438a038)
    :header-rows: 1
 
    * - Figure
@@ -305,47 +346,55 @@ model_p3f0_settled (0.3 dB), and model_range_settled (0.3 dB, the model from -5 
      - slow
      - fast
    * - HRR to f0, model (dB)
-     - 37.86
-     - 41.44
-     - 32.38
+     - 43.92
+     - 44.33
+     - 44.70
    * - HRR to f0, transistors (dB)
-     - 38.10
-     - 41.42
-     - 32.92
+     - 43.38
+     - 44.64
+     - 44.05
    * - Worst-spur HRR, model (dB)
-     - 36.94
-     - 35.30
-     - 32.38
+     - 42.97
+     - 39.67
+     - 42.00
    * - Worst-spur HRR, transistors (dB)
-     - 37.31
-     - 35.39
-     - 32.92
+     - 42.63
+     - 39.40
+     - 41.77
    * - P3f0, model (dBm)
-     - -3.06
-     - -5.42
-     - -1.96
+     - -1.25
+     - -2.34
+     - -0.94
    * - P3f0, transistors (dBm)
-     - -3.12
-     - -5.52
-     - -2.22
+     - -1.26
+     - -2.37
+     - -1.00
    * - Worst HRR of the model, -5 to +5 dBm (dB)
-     - 30.18
-     - 29.09
-     - 28.71
+     - 35.77
+     - 35.98
+     - 31.81
 
-The model's worst HRR over the input range falls at -5 dBm at every corner, where f0 limits it,
-so the stretch row of 35 dB is missed; the transistors give 28.7, 28.0 and 25.5 dB there. The
-model testbench took 7.3, 7.2 and 8.5 minutes at tt, slow and fast in that run, one ngspice run at
-a time.
+The worst spur is 5f0 for the model and for the transistors at every corner. The model's worst HRR
+over the input range falls at -5 dBm at tt and fast, where f0 limits it (4.97 and 7.12 mV at the
+load against 2.47 and 2.34 mV at 0 dBm). The stretch row model_hrr_range judges tt alone, where it
+is met with 35.77 dB. The model testbench took 6.1 to 6.3 minutes a corner in that run, one ngspice
+run at a time, and 17.8 CPU minutes for the three corners. The transistor runs of the block
+testbenches took 4.7 to 4.9 minutes of each corner and the model's fit and tone runs 1.4 minutes.
 
 Limits
 ------
 
-The fit holds drives from -5 to +5 dBm at 12.5 GHz. Across the band the model's drive at D1
-follows the transistors' within 0.03 V, but its P3f0 parts from theirs by up to 5.5 dB at
-11.7 GHz and 3.8 dB at 13.3 GHz, following its 3f0 at C3 (up to 5.0 and 3.9 dB), in the transistor
-and model runs of make model-sweep on commit ecb59aa (Model sweeps). The
-capacitance at C3 is not fitted, and the transistors' interstage tank peaks below 37.5 GHz while
-the model's sits at 39 GHz; the current scale (Vos / Vos_fit)^mu also turns the few mV by which the
-model's Vos differs off the fitted drive into several dB of 3f0. Model curves away from 12.5 GHz
-and outside -5 to +5 dBm are read with that in mind.
+The fit holds drives from -5 to +5 dBm at 12.5 GHz. The output pair is fitted at 0 dBm alone, and
+away from it its mixing of f0 and 5f0 follows the model's phases at C3 rather than the
+transistors'. At -5 dBm the model's P3f0 stays within 0.5 dB of the transistors' (-3.31 against
+-3.19 dBm at tt, -4.38 against -4.38 dBm at slow, -4.15 against -3.70 dBm at fast), but its f0 at
+the load grows to 4.3 to 7.1 mV where the transistors' stays at 1.2 to 1.4 mV. Its HRR there is
+limited by f0 and reads 35.77, 35.98 and 31.81 dB against the transistors' 39.17, 36.11 and
+39.22 dB, which 5f0 limits (transistor tone runs of the faults check on commit 438a038 in
+build/signoff/faults). The capacitance at C3 is not fitted either, and the current scale (Vos / Vos_fit)^mu
+turns the few mV by which the model's Vos differs off the fitted drive into several dB of 3f0.
+The band figures of Model sweeps come from make model-sweep on commit ecb59aa, before the input,
+output and detector stages changed, and have not been repeated on this circuit. There the model's
+drive at D1 followed the transistors' within 0.03 V across the band, but its P3f0 parted from
+theirs by up to 5.5 dB at 11.7 GHz and 3.8 dB at 13.3 GHz, following its 3f0 at C3. Model curves
+away from 12.5 GHz and outside -5 to +5 dBm are read with that in mind.

@@ -228,15 +228,16 @@ def probe(knobs, figures, tolerance, run):
     x, wanted, unit = scaled(knobs, figures, tolerance)
     jacobian = np.zeros((len(x), len(x)))
     for index, knob in enumerate(knobs.values()):
-        moved = x.copy()
-        moved[index] += knob.largest / 2 / unit[index]
-        place(knobs, moved, unit)
-        if scaled(knobs, figures, tolerance)[0][index] <= x[index]:
-            moved[index] = x[index] - knob.largest / 2 / unit[index]
+        for sign in (1, -1):
+            moved = x.copy()
+            moved[index] += sign * knob.largest / 2 / unit[index]
             place(knobs, moved, unit)
-        actual = scaled(knobs, figures, tolerance)[0]
-        jacobian[:, index] = (wanted - scaled(knobs, run(), tolerance)[1]) / (actual[index] - x[index])
-    place(knobs, x, unit)
+            shift = knob._map(knob.value) / unit[index] - x[index]
+            if shift * sign > 0:
+                break
+        if shift != 0:
+            jacobian[:, index] = (wanted - scaled(knobs, run(), tolerance)[1]) / shift
+        place(knobs, x, unit)
     return jacobian
 
 
@@ -271,8 +272,7 @@ def calibrate(knobs, simulate, tolerance, iterations, coupled=False):
     Returns the parameters of the best run, its figures, its residual (the largest error over its
     tolerance, 1 or less when converged) and the number of runs.
     """
-    best = None
-    state = {"count": 0}
+    state = {"count": 0, "best": None}
 
     def run():
         parameters = {knob.name: knob.value for knob in knobs.values()}
@@ -281,15 +281,14 @@ def calibrate(knobs, simulate, tolerance, iterations, coupled=False):
         if missing:
             raise MeasurementError(f"the model run gave no {', '.join(missing)}")
         residual = max(abs(knob.error(figures[name])) / tolerance[name] for name, knob in knobs.items())
-        nonlocal best
-        if best is None or residual < best[2]:
-            best = (parameters, figures, residual)
+        if state["best"] is None or residual < state["best"][2]:
+            state["best"] = (parameters, figures, residual)
         state["count"] += 1
         return figures
 
     while state["count"] < iterations:
         figures = run()
-        if best[2] <= 1 or state["count"] >= iterations:
+        if state["best"][2] <= 1 or state["count"] >= iterations:
             break
         if not coupled:
             for name, knob in knobs.items():
@@ -300,4 +299,5 @@ def calibrate(knobs, simulate, tolerance, iterations, coupled=False):
                 break
             state["jacobian"] = probe(knobs, figures, tolerance, run)
         coupled_step(knobs, figures, tolerance, state)
-    return best[0], best[1], best[2], state["count"]
+    parameters, figures, residual = state["best"]
+    return parameters, figures, residual, state["count"]
