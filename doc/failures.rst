@@ -371,3 +371,29 @@ Fit swung between runs
    drive is now fitted first, the core testbench runs with a detector card whose Vos is the
    transistors' own, and the 3f0 and 5f0 currents are turned as they flow at the fitted drive.
    The fit then settles in 10 to 17 runs (make check on commit ecb59aa).
+
+D1 phase fitted across the wrap
+   With the new input stage the transistors' D1 phase at slow is -178 degrees. The model's first
+   step landed at +168.5 degrees, the fit read an error of -347 degrees and added 50 fF to the D1
+   capacitance on every run, so the drive stage ended on its first guess and the core was fitted at
+   0.72 V of drive against 0.96 V (fit residual 29 at slow, model testbench on commit 19c3461). The
+   phase is now read within half a turn of its target.
+
+Output pair too linear for the current-sink tail
+   The old model pair compressed at a fitted current that the fit drove to its bound, which suited
+   the resistor tail. With 11 mA of sinks the transistor pair limits hard, and under the 3f0 swing
+   it passes f0 and 5f0 at 4 to 6 dB less than a linear stage, so the model's worst-spur HRR was
+   4.6 to 7.8 dB under the transistors' at every corner. The pair now steers a fitted current as a
+   tanh of its base voltage behind one pole, fitted to the gains at 3f0, f0 and 5f0 together from a
+   Jacobian probed at the first run; fitted one at a time the three knobs oscillated.
+
+Drive tolerance too loose for f0
+   At 1% on the drive the fit left A 0.8% high at tt, which put Vos 1.7 mV high and f0 at the load
+   2.2 dB off. The drive is now fitted to 0.2%.
+
+Model detector stuck at zero bias beside transistor cells
+   In a deck that mixed the model's detector with transistor cells, gmin stepping left the model's
+   bias at minus its seed, the unstable root of its start-up equation, so nothing started. This was
+   met in a hand experiment while fitting the output pair, where the detector module was replaced
+   by fixed sources; the model testbench's own decks run either all four model blocks or all four
+   transistor blocks.
