@@ -408,6 +408,15 @@ def paragraph(*sentences):
     return [" ".join(sentences), ""]
 
 
+def pending_section(pending):
+    if not pending:
+        return paragraph("signoff/pending lists no row: every row is met and every part is built.")
+    return (paragraph("The rows below are not met yet, or name a part that is not built yet.",
+                      "Each stands in signoff/pending with its reason.")
+            + list_table("Pending", ["Key", "Reason"],
+                         [[f"``{key}``", escape(reason)] for key, reason in pending], [25, 75]))
+
+
 def figure_block(name, title, caption):
     return [f".. figure:: {name}", f"   :alt: {title}", "", f"   {title}. {caption}".rstrip(), ""]
 
@@ -538,8 +547,8 @@ def build(run_folder, sweep_folder, out):
         "Pirbazari and Mazzanti, \"E-band Frequency Sextupler with >35dB Harmonics Rejection over 20GHz",
         "Bandwidth in 55nm BiCMOS\", Section IV. An envelope detector sets the offset between the core",
         "pairs from the drive amplitude, which keeps f0 suppressed across input power.",
-        "An input pair with an f0 tank drives the core, a resistor-tailed output pair with a 3f0 tank",
-        "drives the load, and EN low puts the macro to sleep.")
+        "An input pair with an f0 tank drives the core, an output pair on a current-sink tail with a",
+        "3f0 tank drives the load, and EN low puts the macro to sleep.")
 
     text += heading("Pins", "-")
     text += list_table("Pins", ["Pin", "Direction", "Level"], [
@@ -600,10 +609,7 @@ def build(run_folder, sweep_folder, out):
             for block in DRAWN_BLOCKS) + ".")
 
     text += heading("Pending", "-")
-    text += paragraph("The rows below are not met yet, or name a part that is not built yet.",
-                      "Each stands in signoff/pending with its reason.")
-    text += list_table("Pending", ["Key", "Reason"],
-                       [[f"``{key}``", escape(reason)] for key, reason in pending], [25, 75])
+    text += pending_section(pending)
 
     text += heading("Characteristics", "-")
     text += paragraph(

@@ -109,6 +109,13 @@ class Pending(unittest.TestCase):
         self.assertEqual(rows[1][1], "1.5 uA at fast against 1 uA (tab after the key)")
         self.assertEqual(rows[2][1], "the model is not built,  nor its bench")
 
+    def test_section_lists_each_row_or_says_none(self):
+        rows = datasheet.read_pending(CASES / "datasheet_pending.txt")
+        section = "\n".join(datasheet.pending_section(rows))
+        self.assertIn("``make_model_sweep``", section)
+        self.assertNotIn("lists no row", section)
+        self.assertIn("lists no row", "\n".join(datasheet.pending_section([])))
+
     def test_row_without_reason_fails(self):
         with self.assertRaisesRegex(InputError, ":2: model has no reason"):
             datasheet.read_pending(CASES / "datasheet_pending_no_reason.txt")
