@@ -45,7 +45,52 @@ Core bias resistors loaded the f0 tank
    per 10% on the Q1 and Q2 pair and on the Q3 and Q4 pair. In seed 11 both pairs are drawn the same
    way and their 2f0 adds. Changing one device at a time and fitting the 16 samples showed that the
    neutralizers, the input pair, the output pair and the detector followers add less than 1 mV
-   each. A series trap at 2f0 (2 nH and 20 fF) across the output pair's bases now rejects it, and
+   each. The table gives the single changes, run by hand on copies of the nominal tt run of that
+   commit at 0 dBm, and the fit. Single changes were run on Q1 and Q3 only; the other devices'
+   shares come from the fit of the 2f0 phasor at C3 against each instance's drawn area over the 16
+   samples, which leaves 0.81 mV rms of 10.25 mV unexplained.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - 2f0 at C3 (mV)
+        - 2f0 at the load (mV)
+        - HRR (dB)
+      * - none (nominal)
+        - 1.41
+        - 0.90
+        - 37.31
+      * - Q1, 2.5 mV in series with its base
+        - 3.31
+        - 2.04
+        - 37.01
+      * - Q1, area 1.1 times
+        - 5.04
+        - 3.00
+        - 36.84
+      * - Q3, 2.5 mV in series with its base
+        - 3.56
+        - 2.15
+        - 37.61
+      * - Q3, area 1.1 times
+        - 6.95
+        - 4.23
+        - 37.35
+      * - sample 11's quad draws alone
+        - 24.96
+        - 14.77
+        - 26.41
+      * - fit over 16 samples, per 10% of area: Q1, Q2, Q3, Q4
+        - 4.1, 3.5, 5.8, 5.5
+        -
+        -
+      * - fit over 16 samples, per 10% of area: neutralizers, input pair, output pair, followers
+        - 0.38, 0.42, 0.82, 0.02
+        -
+        -
+
+   A series trap at 2f0 (2 nH and 20 fF) across the output pair's bases now rejects it, and
    the worst of 48 samples reads 34.2 dB (doc/attempts/hrr_mismatch.rst). The units of each quad
    device were not made separate instances, because nothing in the design wants that for its own
    sake.
