@@ -172,7 +172,8 @@ results table is named.
        VBC peaks at 0.48 V at 0 dBm and 0.65 V at +5 dBm, above the plan's 0.3 V. The forward
        base-collector current at -20 C is part of every simulation, and the figures at slow and
        +5 dBm keep their margins, so the divider was not lowered, which would take the same
-       voltage from the sinks' 0.36 V of VCE.
+       voltage from the sinks' 0.36 V of VCE. These figures come from the ``make check`` run on
+       commit 5af8d9f.
      - tone prints vce_avg and vce_peak of each group; the input testbench prints vbc_max_v
    * - 17
      - quiet raised EN at 1 ns and kicked at 4 ns, before the macro had woken, so the kick reached
@@ -232,8 +233,9 @@ results table is named.
      - The output pair runs on four nx = 10 HBT sinks mirrored 1:20 from a reference whose own
        base current through 1.7 kohm cancels the sinks' base current, and the input tail is
        compensated the same way with 10.4 kohm. In a DC testbench half beta moves either tail by
-       0.2% or less. The core's tail mirror keeps its 1:36 ratio, because a beta helper needs two
-       VBE of headroom that 1.425 V does not leave.
+       0.2% or less (DC testbench runs while designing), and the tone at tt moves P3f0 by 0.13 dB
+       (make crossings on commit 19c3461). The core's tail mirror keeps its 1:36 ratio, because a
+       beta helper needs two VBE of headroom that 1.425 V does not leave.
      - the tt_half_beta run of make crossings (Crossings)
    * - 24
      - The output pair's bases were fed at DC through 2.2 kohm from a 4.6 kohm node, close to an
@@ -242,14 +244,14 @@ results table is named.
      - The bases sit on a resistive divider at 0.86 of VDD, about 1.15 kohm at DC, switched off in
        sleep by an NMOS in its lower leg, and the input pair's bases on one at 0.9 of VDD, about
        1 kohm. The output pair's VCE peaks at 1.25 V at slow and 1.20 V at fast, and the output
-       swing at fast is 0.45 V differential at most.
+       swing at fast is 0.45 V differential at most (``make check`` on commit 5af8d9f).
      - tone prints vce_peak_output_v and line3_mv
    * - 25
      - P3f0 at slow and 0 dBm was 0.17 dB from the specification's -6 dBm at the band centre.
      - medium
      - A larger input tail, an output stage fed through 123 fF and tailed by 11 mA, and LIN and
        LMID retuned, from a ledger of dB per mW (doc/attempts/p3f0_band.rst). P3f0 is -4.2 dBm or
-       more at every corner and band edge.
+       more at every corner and band edge (``make check`` on commit 5af8d9f).
      - p3f0 and p3f0_band
 
 Review of the changes to the architecture

@@ -142,8 +142,9 @@ The whole tripler works at transistor level at every corner, with the drawn core
 extracted, and every binding row of the specification is met there, the mismatch run included.
 signoff/pending lists what is still open, and CI prints it after every run. The attempts on the
 rows that were missed are recorded in doc/attempts/. The detector's Vos stays within 6 mV of the
-core's own f0 null from -5 to +5 dBm at every corner, short of the 3 mV that the design aims at
-(Design failures, detector gain fell with temperature).
+core's own f0 null from -5 to +5 dBm at every corner (``signoff sim`` of the core testbench on
+commit 19c3461), short of the 3 mV that the design aims at (Design failures, detector gain fell
+with temperature).
 
 ## Documents
 
