@@ -16,8 +16,8 @@ ren en_source en 200
 xdut vdd 0 inp inn d1p d1n ibin enb addit_input
 xdetector vdd 0 d1p d1n iref en enb vb1 vb2 ibin ibc ibo addit_detector
 xcore vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb ibc enb addit_core
-xoutput vdd 0 c3p c3n outp outn ibo enb addit_output
-xnetwork vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb outp outn ibin ibc ibo enb addit_network
+xoutput vdd 0 c3p c3n outp outn bp bn ibo enb addit_output
+xnetwork vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb outp outn bp bn ibin ibc ibo enb addit_network
 xload outp outn addit_load
 
 .csparam fin_hz = {fin*1e9}

@@ -12,7 +12,12 @@ vsense vdd vddout 0
 ibo vdd ibo dc 100u
 venb enb 0 dc 0
 
-xdut vdd 0 c3p c3n outp outn ibo enb addit_output
+xdut vdd 0 c3p c3n outp outn bp bn ibo enb addit_output
+
+* 2f0 trap across the output bases, as in the network
+ltrapb bp trapb 2n
+rtrapb trapb trapc 62.8
+xctrapb trapc bn cap_cmim w=3.63u l=3.63u
 
 * interstage and output inductors
 lmidp vdd midp {lmid}

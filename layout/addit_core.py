@@ -1,11 +1,7 @@
-import os
-import sys
-import time
-
 import gdstk
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+from primitives import Drawing, box, devices, main, npn_terminals as terminals, shapes, um
+
 CELL = "addit_core"
 
 # device sizes of spice/addit_core.spice (um)
@@ -22,33 +18,8 @@ SIZES = {
     "xmpd": (1.0, 0.45),  # sg13_hv_nmos w, l, one finger
 }
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "Via1": (19, 0), "Via2": (29, 0),
-}
-PIN = {"Metal1": 8, "Metal2": 10, "TopMetal1": 126}
-VIA = {"Via1": (0.19, 0.29), "Via2": (0.19, 0.29)}
-GRID = 0.005
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def um(value):
-    return f"{value:g}u"
-
 
 def kit_cells(scratch):
-    """Every device and via stack of the cell, made in one KLayout process and read back by gdstk."""
-    os.makedirs(scratch, exist_ok=True)
-    os.environ["TMPDIR"] = scratch
-    sys.path += [os.path.join(KIT, "libs.tech/klayout/python"),
-                 os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/source/python")]
-    import pya
-    import sg13g2_pycell_lib  # registers SG13_dev
-
     resistor_w, resistor_l = SIZES["xrb"]
     mos_w, mos_l = SIZES["xmpd"]
     calls = {
@@ -62,72 +33,11 @@ def kit_cells(scratch):
         calls["core_npn_" + name] = ("npn13G2", {"Nx": SIZES[name]})
     for name in ("xcc", "xca", "xcb34", "xcb"):
         calls["core_" + name] = ("cmim", {"w": um(SIZES[name]), "l": um(SIZES[name])})
-
-    layout = pya.Layout()
-    for name, (pcell, params) in calls.items():
-        wrapper = layout.create_cell(name)
-        device = layout.create_cell(pcell, "SG13_dev", params)
-        wrapper.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
-        wrapper.flatten(True)
-    path = os.path.join(scratch, "devices.gds")
-    layout.write(path)
-    return {cell.name: cell for cell in gdstk.read_gds(path).cells if cell.name in calls}
+    return devices(calls, scratch)
 
 
-def box(cell):
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    return x0, y0, x1, y1
-
-
-def shapes(cell, layer):
-    return sorted(tuple(coordinate for corner in polygon.bounding_box() for coordinate in corner)
-                  for polygon in cell.polygons if (polygon.layer, polygon.datatype) == LAYERS[layer])
-
-
-def terminals(npn):
-    """Collector and base bars in Metal1 and the emitter bar in Metal2, as (x0, y0, x1, y1)."""
-    metal1 = shapes(npn, "Metal1")
-    collector = max(metal1, key=lambda shape: shape[1])
-    base = min(metal1, key=lambda shape: shape[1])
-    emitter = shapes(npn, "Metal2")[0]
-    return collector, base, emitter
-
-
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def rect(self, layer, x0, y0, x1, y1):
-        number, datatype = LAYERS[layer]
-        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                                      (snap(max(x0, x1)), snap(max(y0, y1))),
-                                      layer=number, datatype=datatype))
-
-    def vias(self, via, x0, y0, x1, y1, margin=0.06):
-        """Fill a rectangle with vias, kept margin inside its edges."""
-        size, space = VIA[via]
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        columns = max(1, int((x1 - x0 - 2 * margin + space) // (size + space)))
-        rows = max(1, int((y1 - y0 - 2 * margin + space) // (size + space)))
-        left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
-        bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
-        for column in range(columns):
-            for row in range(rows):
-                x = snap(left + column * (size + space))
-                y = snap(bottom + row * (size + space))
-                self.rect(via, x, y, x + size, y + size)
-
-    def place(self, device, x, y):
-        self.cell.add(gdstk.Reference(device, (snap(x), snap(y))))
-
-    def pin(self, layer, name, x0, y0, x1, y1):
-        number = PIN[layer]
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=2))
-        self.cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=25))
-
-
-def build(cells):
+def build(scratch):
+    cells = kit_cells(scratch)
     top = gdstk.Cell(CELL)
     draw = Drawing(top)
 
@@ -343,21 +253,14 @@ def build(cells):
     draw.rect("Metal2", vss[0], bus[0], half_width - 1.0, bus[1])
     draw.pin("Metal2", "VSS", vss[0], emitter_rows[3] - 3.0, vss[1], emitter_rows[3] - 1.5)
     tie_x, tie_y = (vss[0] + vss[1]) / 2, emitter_rows[1] - 3.0
-    draw.rect("Activ", tie_x - 0.42, tie_y - 0.42, tie_x + 0.42, tie_y + 0.42)
-    draw.rect("pSD", tie_x - 0.45, tie_y - 0.45, tie_x + 0.45, tie_y + 0.45)
-    draw.rect("Metal1", tie_x - 0.42, tie_y - 0.42, tie_x + 0.42, tie_y + 0.42)
-    for dx in (-0.25, 0.09):
-        for dy in (-0.25, 0.09):
-            draw.rect("Cont", tie_x + dx, tie_y + dy, tie_x + dx + 0.16, tie_y + dy + 0.16)
-    draw.vias("Via1", tie_x - 0.42, tie_y - 0.42, tie_x + 0.42, tie_y + 0.42)
+    draw.tap(tie_x - 0.5, tie_y - 0.5)
+    draw.vias("Via1", tie_x - 0.42, tie_y - 0.47, tie_x + 0.42, tie_y + 0.47)
 
     # power-down switch on IBC, with the gate contact the PCell leaves out
     mos_x, mos_y = ibc[0] - 2.5, emitter_rows[0] + 1.5
     draw.place(cells["core_nmos"], mos_x, mos_y)
-    draw.rect("GatPoly", mos_x + 0.34, mos_y + 1.1, mos_x + 0.79, mos_y + 1.48)
-    draw.rect("Cont", mos_x + 0.485, mos_y + 1.25, mos_x + 0.645, mos_y + 1.41)
-    draw.rect("Metal1", mos_x + 0.335, mos_y + 1.2, mos_x + 0.795, mos_y + 1.5)
-    draw.pin("Metal1", "ENB", mos_x + 0.335, mos_y + 1.2, mos_x + 0.795, mos_y + 1.5)
+    gate = draw.gate_contact(mos_x, mos_y, SIZES["xmpd"][1])
+    draw.pin("Metal1", "ENB", *gate)
     draw.rect("Metal1", vss[0], mos_y, mos_x + 0.23, mos_y + 0.5)
     draw.vias("Via1", vss[0], mos_y, vss[1], mos_y + 0.5)
     draw.rect("Metal1", mos_x + 0.9, mos_y, ibc[1], mos_y + 0.5)
@@ -366,34 +269,8 @@ def build(cells):
     vdd = (-half_width + 0.2, outer_c[1] + 0.6, -half_width + 1.2, outer_c[1] + 1.4)
     draw.rect("Metal2", *vdd)
     draw.pin("Metal2", "VDD", *vdd)
-    return top
-
-
-def picture(gds, png):
-    import pya
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp"))
-    view.set_config("text-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 800, 760)
-
-
-def main():
-    start = time.time()
-    args = [arg for arg in sys.argv[1:] if not arg.startswith("--")]
-    output = args[0] if args else os.path.join(ROOT, "build/layout", CELL + ".gds")
-    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-    cells = kit_cells(os.path.join(ROOT, "build/layout/tmp"))
-    top = build(cells)
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    library.write_gds(output)
-    if "--png" in sys.argv:
-        picture(output, os.path.join(ROOT, "doc", CELL + "_layout.png"))
-    print(f"{output}: {top.bounding_box()} in {time.time() - start:.1f} s")
+    return top, []
 
 
 if __name__ == "__main__":
-    main()
+    main(CELL, build)

@@ -1,12 +1,9 @@
 import math
-import os
-import sys
-import time
 
 import gdstk
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+from primitives import Drawing as Primitives, devices, main, snap
+
 CELL = "addit_detector"
 
 # device sizes in um, as in spice/addit_detector.spice
@@ -128,55 +125,23 @@ SPACE = {M2: 0.22, M3: 0.22, M4: 0.22}
 BUILDER = {"pmos": "mos", "nmos": "mos", "npn": "npn", "rppd": "res", "rhigh": "res", "cmim": "cmim"}
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
 # kit device cells
 
 def make_cells(scratch):
-    os.makedirs(scratch, exist_ok=True)
-    os.environ["TMPDIR"] = scratch
-    klayout = os.path.join(KIT, "libs.tech", "klayout")
-    os.environ.setdefault("KLAYOUT_PATH", klayout)
-    sys.path += [os.path.join(klayout, "python"),
-                 os.path.join(klayout, "python", "pycell4klayout-api", "source", "python")]
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
-
-    layout = pya.Layout()
-    made = {}
+    calls = {}
     for name, size in SIZES.items():
         kind = size[0]
         if kind == "npn" and size[1] == 1:
-            if "npn13G2" not in made:
-                kit = pya.Layout()
-                kit.read(os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
-                cell = layout.create_cell("npn13G2")
-                cell.copy_tree(kit.cell("npn13G2"))
-                cell.flatten(True)
-                made["npn13G2"] = cell
-            continue
-        if kind in ("pmos", "nmos"):
-            pcell, params = kind + "HV", {"w": f"{size[1]}u", "l": f"{size[2]}u", "ng": str(size[3])}
+            calls["detector_npn1"] = ("npn13G2_fixed", {})
+        elif kind in ("pmos", "nmos"):
+            calls[name + "_dev"] = (kind + "HV", {"w": f"{size[1]}u", "l": f"{size[2]}u", "ng": str(size[3])})
         elif kind == "npn":
-            pcell, params = "npn13G2", {"Nx": size[1]}
+            calls[name + "_dev"] = ("npn13G2", {"Nx": size[1]})
         elif kind == "cmim":
-            pcell, params = "cmim", {"w": f"{size[1]}u", "l": f"{size[1]}u"}
+            calls[name + "_dev"] = ("cmim", {"w": f"{size[1]}u", "l": f"{size[1]}u"})
         else:
-            pcell, params = kind, {"w": f"{size[1]}u", "l": f"{size[2]}u", "b": "0"}
-        variant = layout.create_cell(pcell, "SG13_dev", params)
-        cell = layout.create_cell(name + "_dev")
-        cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
-        cell.flatten(True)
-        made[name] = cell
-    path = os.path.join(scratch, "devices.gds")
-    options = pya.SaveLayoutOptions()
-    options.clear_cells()
-    for cell in made.values():
-        options.add_cell(cell.cell_index())
-    layout.write(path, options)
-    return {cell.name: cell for cell in gdstk.read_gds(path).cells}
+            calls[name + "_dev"] = (kind, {"w": f"{size[1]}u", "l": f"{size[2]}u", "b": "0"})
+    return devices(calls, scratch)
 
 
 # placed devices
@@ -198,7 +163,7 @@ class Device:
         return self.x + x, self.y + y
 
     def reference(self, cells):
-        cell = cells["npn13G2" if self.size[:2] == ("npn", 1) else self.name + "_dev"]
+        cell = cells["detector_npn1" if self.size[:2] == ("npn", 1) else self.name + "_dev"]
         if self.mode == "T":
             return gdstk.Reference(cell, (self.x, self.y), rotation=math.pi / 2, x_reflection=True)
         if self.mode == "MX":
@@ -365,13 +330,13 @@ PTAP = (-0.5, 33.0)
 NTAPS = [(-22.5, -2.1), (0.6, -2.1), (22.0, -2.1)]
 
 
-class Drawing:
+class Drawing(Primitives):
     def __init__(self, cell):
-        self.cell = cell
+        super().__init__(cell)
         self.wires = []
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+        super().rect(layer, x0, y0, x1, y1)
         if net is not None and layer in SPACE:
             self.wires.append((layer, x0, y0, x1, y1, net))
 
@@ -400,20 +365,6 @@ class Drawing:
                     problems.append(f"{layer} {net} ({x0:.2f},{y0:.2f},{x1:.2f},{y1:.2f}) near {other[5]} "
                                     f"({other[1]:.2f},{other[2]:.2f},{other[3]:.2f},{other[4]:.2f})")
         return problems
-
-
-def tap(drawing, x, y, well):
-    drawing.rect(ACTIV, x, y, x + 1, y + 1)
-    drawing.rect(M1, x + 0.08, y + 0.03, x + 0.92, y + 0.97)
-    for i in range(3):
-        for j in range(3):
-            cx, cy = x + 0.08 + 0.34 * i, y + 0.08 + 0.34 * j
-            drawing.rect(CONT, cx, cy, cx + 0.16, cy + 0.16)
-    if well:
-        drawing.rect(NWELL, x - 0.24, y - 0.24, x + 1.24, y + 1.24)
-    else:
-        drawing.rect(PSD, x - 0.03, y - 0.03, x + 1.03, y + 1.03)
-        drawing.rect((40, 0), x, y, x + 1, y + 1)
 
 
 def connect(drawing, devices):
@@ -457,13 +408,9 @@ def connect(drawing, devices):
             drawing.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=M4[0], texttype=25))
 
 
-def build():
-    started = time.time()
-    scratch = os.path.join(ROOT, "build", "layout", CELL + ".tmp")
+def build(scratch):
     cells = make_cells(scratch)
-    lib = gdstk.Library(CELL)
     top = gdstk.Cell(CELL)
-    lib.add(top, *cells.values())
     drawing = Drawing(top)
 
     devices = {name: Device(name, x, y, mode) for name, x, y, mode in PLACE}
@@ -484,39 +431,13 @@ def build():
         drawing.rect(TGO, min(xs), min(ys), max(xs), max(ys))
         if kind == "pmos":
             drawing.rect(NWELL, min(xs), min(y for _, y in NTAPS) - 0.24, max(xs), max(ys))
-    tap(drawing, *PTAP, well=False)
+    drawing.tap(*PTAP)
     for x, y in NTAPS:
-        tap(drawing, x, y, well=True)
+        drawing.tap(x, y, well=True)
 
     connect(drawing, devices)
-    problems = drawing.check()
-    for problem in problems:
-        print(problem)
-    print(f"{len(problems)} wiring conflicts, built in {time.time() - started:.1f} s")
-    return lib, top, problems
-
-
-def picture(gds, png, width, height):
-    import pya
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(KIT, "libs.tech", "klayout", "tech", "sg13g2.lyp"))
-    view.max_hier()
-    for layer in view.each_layer():
-        if layer.source_layer in (51, 52, 63):
-            layer.visible = False
-    view.zoom_fit()
-    view.save_image(png, 800, round(800 * height / width))
+    return top, drawing.check()
 
 
 if __name__ == "__main__":
-    args = [arg for arg in sys.argv[1:] if not arg.startswith("--")]
-    out = args[0] if args else os.path.join(ROOT, "build", "layout", CELL + ".gds")
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    lib, top, problems = build()
-    lib.write_gds(out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{CELL}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
-    if "--png" in sys.argv:
-        picture(out, os.path.join(ROOT, "doc", CELL + "_layout.png"), x1 - x0, y1 - y0)
-    sys.exit(1 if problems else 0)
+    main(CELL, build)

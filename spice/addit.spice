@@ -20,12 +20,12 @@ kab la lb {k}
 xinput VDD VSS INP INN D1P D1N IBIN ENB addit_input
 xcore VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB IBC ENB addit_core
 xdetector VDD VSS D1P D1N IREF EN ENB VB1 VB2 IBIN IBC IBO addit_detector
-xoutput VDD VSS C3P C3N OUTP OUTN IBO ENB addit_output
-xnetwork VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB OUTP OUTN IBIN IBC IBO ENB addit_network
+xoutput VDD VSS C3P C3N OUTP OUTN BP BN IBO ENB addit_output
+xnetwork VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB OUTP OUTN BP BN IBIN IBC IBO ENB addit_network
 .ends addit
 
 * inductors, traps and wire loads between the blocks, kept apart so that block testbenches can reuse them
-.subckt addit_network VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB OUTP OUTN IBIN IBC IBO ENB
+.subckt addit_network VDD VSS D1P D1N VB1 VB2 C3P C3N TAIL TAILB OUTP OUTN BP BN IBIN IBC IBO ENB
 
 * f0 tank at d1
 * the coupled, centre-tapped inductor keeps 0.91 nH across d1 but only 25 pH to the tap in common
@@ -47,6 +47,12 @@ xltail TAIL TAILB addit_inductor l=0.6n fq=25e9
 * below resonance it looks like 25 fF across the output at 3f0, so the output capacitors are smaller
 xltrapout OUTP trapout addit_inductor l=0.4n fq=62.5e9
 xctrapout trapout OUTN cap_cmim w=3.2u l=3.2u
+
+* series 2f0 trap across the output bases
+* the quad's area mismatch leaves differential 2f0 at c3; across the bases the trap adds capacitance
+* below 25 GHz and cancels part of it at 3f0, so it lowers f0 there too, where a trap at c3 raises it
+xltrapb BP trapb addit_inductor l=2n fq=25e9
+xctrapb trapb BN cap_cmim w=3.63u l=3.63u
 
 * 3f0 tanks, tuned a few percent above 37.5 GHz at tt because the slow corner's upper band edge is
 * the hardest case for output power

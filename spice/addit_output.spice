@@ -1,18 +1,10 @@
-.subckt addit_output VDD VSS C3P C3N OUTP OUTN IBO ENB
+.subckt addit_output VDD VSS C3P C3N OUTP OUTN BP BN IBO ENB
 
 * coupling from the interstage tank
 * 123 fF passes about three quarters of the c3 swing to the bases, and lmid is retuned for the larger load
 xccp C3P BP cap_cmim w=9u l=9u
 xccn C3N BN cap_cmim w=9u l=9u
 xcmid C3P C3N cap_cmim w=2.0u l=2.0u
-
-* 2f0 trap across the bases
-* the quad's area mismatch leaves differential 2f0 at c3; across the bases the trap adds capacitance
-* below 25 GHz and cancels part of it at 3f0, so it lowers f0 there too, where a trap at c3 raises it
-* lumped, with the loss of a Q of 5 at 25 GHz like the network's inductors
-ltrapb BP trapb 2n
-rtrapb trapb trapc 62.8
-xctrapb trapc BN cap_cmim w=3.63u l=3.63u
 
 * base bias
 * the divider holds the bases at 0.86 of VDD, so the tail sits near 0.28 V at slow and the pair's
