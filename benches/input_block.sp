@@ -1,7 +1,8 @@
 ADDIT input block testbench
 .include spice/addit.spice
-.include spice/addit_core.spice
-.include spice/addit_detector.spice
+* the drawn core and detector, extracted by make layout, so that d1 is loaded as in the macro
+.include build/extracted/addit_core.spice
+.include build/extracted/addit_detector.spice
 .include spice/addit_output.spice
 .include benches/fixture.inc
 
@@ -55,12 +56,15 @@ foreach p -5 0 5
   let first = last - count + 1
   let back = floor(earlier/(time[1] - time[0]) + 0.5)
 
-  * fifth harmonic against A in the earlier window
+  * fifth harmonic and common mode against A in the earlier window
   let vdiff = v(d1p)[first-back,last-back] - v(d1n)[first-back,last-back]
+  let vcm = (v(d1p)[first-back,last-back] + v(d1n)[first-back,last-back])/2
   let phase = 2*pi*f0*(time[first-back,last-back] - time[first-back])
   let amp1 = 2*sqrt(mean(vdiff*cos(phase))^2 + mean(vdiff*sin(phase))^2)
   let amp5 = 2*sqrt(mean(vdiff*cos(5*phase))^2 + mean(vdiff*sin(5*phase))^2)
+  let cm1 = 2*sqrt(mean(vcm*cos(phase))^2 + mean(vcm*sin(phase))^2)
   let h5_earlier = 20*log10(amp1/amp5)
+  let cm_earlier = 20*log10(amp1/cm1)
 
   let t = time[first,last]
   let phase = 2*pi*f0*(t - t[0])
@@ -80,6 +84,7 @@ foreach p -5 0 5
   let h3_db = 20*log10(amp1/amp3)
   let h5_db = 20*log10(amp1/amp5)
   let h5_drift = abs(h5_db - h5_earlier)
+  let cm_drift = abs(cm_db - cm_earlier)
   let ratio = inp1/inn1
   let tail = v(xdut.tail)[first,last]
   let low1 = vecmin(v(d1p)[first,last] - tail)
@@ -99,6 +104,7 @@ foreach p -5 0 5
   echo "h3_db_$sfx = $&h3_db"
   echo "h5_db_$sfx = $&h5_db"
   echo "h5_drift_db_$sfx = $&h5_drift"
+  echo "cm_drift_db_$sfx = $&cm_drift"
   echo "vce_min_pair_v_$sfx = $&vce_pair"
   echo "vce_min_sink_v_$sfx = $&vce_sink"
   echo "vbc_max_v_$sfx = $&vbc_pair"

@@ -2,14 +2,16 @@
 
 * termination and tap
 * each 50 ohm leg is split 22.5 + 27.5 ohm to vss, so the bases see 0.55 of the swing and the common mode is divided by the same ratio
-xrtermp1 INP TAPP VSS rppd w=10u l=0.596u b=0
-xrtermp2 TAPP VSS VSS rppd w=10u l=0.788u b=0
-xrtermn1 INN TAPN VSS rppd w=10u l=0.596u b=0
-xrtermn2 TAPN VSS VSS rppd w=10u l=0.788u b=0
+* lengths on the 5 nm drawing grid, which the kit's DRC requires of the resistor body
+xrtermp1 INP TAPP VSS rppd w=10u l=0.595u b=0
+xrtermp2 TAPP VSS VSS rppd w=10u l=0.79u b=0
+xrtermn1 INN TAPN VSS rppd w=10u l=0.595u b=0
+xrtermn2 TAPN VSS VSS rppd w=10u l=0.79u b=0
 
 * coupling and base bias
-xccp TAPP BASEP cap_cmim w=14u l=14u
-xccn TAPN BASEN cap_cmim w=14u l=14u
+* the bottom plate sits on the tap, so its substrate capacitance loads 22.5 ohm rather than the base
+xccp BASEP TAPP cap_cmim w=14u l=14u
+xccn BASEN TAPN cap_cmim w=14u l=14u
 * the divider holds the bases at 0.9 of VDD, so the tail sits near 0.35 V at slow and rises to 0.6 V
 * at fast, where A is largest. Each base sees about 1 kohm at DC.
 xrtop VDD BIAS VSS rppd w=2u l=4.0u b=0
@@ -53,10 +55,5 @@ xmclamp IBIN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 * enable for the divider switch
 xminvp ENL ENB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xminvn ENL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire loads
-xcwtail TAIL VSS cparasitic c=5f
-xcwd1p D1P VSS cparasitic c=5f
-xcwd1n D1N VSS cparasitic c=5f
 
 .ends addit_input
