@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIGNOFF ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-DRAWN := addit_core addit_detector
+DRAWN := addit_core addit_detector addit_output
 MODULES := $(patsubst model/%.va,build/%.osdi,$(wildcard model/*.va))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -1,139 +1,113 @@
-addit output block testbench
+ADDIT output block testbench
+.include spice/addit.spice
+.include spice/addit_input.spice
+.include build/extracted/addit_core.spice
+.include build/extracted/addit_detector.spice
 .include benches/fixture.inc
 
-.param fin_ghz=12.5 i3_ma=1.4 i1_ma=0.14 kick_ua=0
-* macro inductors, q of 5 at 37.5 GHz from a fixed series resistance
-* lmid and lout centre both driven tanks between their slow and fast tunings
-.param lmid=240p lout=110p
-.param rmid={2*3.14159265*37.5e9*lmid/5} rout={2*3.14159265*37.5e9*lout/5}
+.param fin_ghz=12.5 tone_ns=14 drive_ma=0
+.csparam fin_ghz={fin_ghz}
+.csparam tone_ns={tone_ns}
 
+* the block as the macro uses it: the extracted core and detector, the network and the load
+* the input block stays quiet, so that d1 keeps its collectors and ibin its sink, and a current
+* across d1 stands for its signal current
 vdd vdd 0 {vdd}
-vsense vdd vddout 0
-ibo vdd ibo dc 100u
-venb enb 0 dc 0
-
-xdut vdd 0 c3p c3n outp outn bp bn ibo enb addit_output
-
-* 2f0 trap across the output bases, as in the network
-ltrapb bp trapb 2n
-rtrapb trapb trapc 62.8
-xctrapb trapc bn cap_cmim w=3.63u l=3.63u
-
-* interstage and output inductors
-lmidp vdd midp {lmid}
-rmidp midp c3p {rmid}
-lmidn vdd midn {lmid}
-rmidn midn c3n {rmid}
-loutp vddout outtapp {lout}
-routp outtapp outp {rout}
-loutn vddout outtapn {lout}
-routn outtapn outn {rout}
+xreference iref addit_reference
+ven en_source 0 {vdd}
+ren en_source en 200
+xinput vdd 0 inp inn d1p d1n ibin enb addit_input
+idrive d1p d1n dc 0 sin(0 {drive_ma*1m} {fin_ghz*1e9} 0 0 0)
+xdetector vdd 0 d1p d1n iref en enb vb1 vb2 ibin ibc ibo addit_detector
+xcore vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb ibc enb addit_core
+xoutput vdd 0 c3p c3n outp outn bp bn ibo enb addit_output
+xnetwork vdd 0 d1p d1n vb1 vb2 c3p c3n tail tailb outp outn bp bn ibin ibc ibo enb addit_network
 xload outp outn addit_load
 
-* core stand-in, f0 line 20 dB under 3f0
-icorep c3p 0 dc 2.25m sin(2.25m {i3_ma*1m} {3*fin_ghz*1e9} 0 0 0)
-icoren c3n 0 dc 2.25m sin(2.25m {i3_ma*1m} {3*fin_ghz*1e9} 0 0 180)
-ifundp c3p 0 dc 0 sin(0 {i1_ma*1m} {fin_ghz*1e9} 0 0 0)
-ifundn c3n 0 dc 0 sin(0 {i1_ma*1m} {fin_ghz*1e9} 0 0 180)
-ccorep c3p 0 30f
-ccoren c3n 0 30f
-
-* stability kick
-ikick c3p c3n dc 0 pulse(0 {kick_ua*1u} 1n 1p 1p 20p 1)
-
-.save v(outp) v(outn) v(c3p) v(c3n) v(xdut.tail) v(ibo) vsense#branch
-
 .control
-set num_threads=1
+set noaskquit
+save v(d1p) v(d1n) v(c3p) v(c3n) v(outp) v(outn) v(xoutput.tail) v(xoutput.ref)
++ l.xnetwork.xloutp.lind#branch l.xnetwork.xloutn.lind#branch
+
+setplot const
+let fundamental = fin_ghz * 1e9
+let stop = tone_ns * 1e-9
+let record_start = stop - 4n - 16 / fundamental
+let record_step = 1 / (fundamental * 160)
 
 * quiet point
+* the output inductors carry the pair's collector current alone, which is the tail less its base current
 op
-let iq = 1000*vsense#branch
-echo "i_tail_quiet_ma = $&iq"
-echo "v_bias_v = $&v(ibo)"
-echo "v_tail_v = $&v(xdut.tail)"
+let collectors_quiet_ma = 1e3 * (l.xnetwork.xloutp.lind#branch + l.xnetwork.xloutn.lind#branch)
+let tail_quiet_v = v(xoutput.tail)
+let ref_quiet_v = v(xoutput.ref)
+echo "i_collectors_quiet_ma = $&collectors_quiet_ma"
+echo "v_tail_quiet_v = $&tail_quiet_v"
+echo "v_ref_quiet_v = $&ref_quiet_v"
 
-* band points
-set tags = ( dbm_11p7 dbm_12p5 dbm_13p3 )
-set itags = ( ma_11p7 ma_12p5 ma_13p3 )
-set vtags = ( v_11p7 v_12p5 v_13p3 )
-set fins = ( 11.7 12.5 13.3 )
-set vcemax = 0
-set vcemin = 10
-foreach k 1 2 3
-  set fin = $fins[$k]
-  set tag = $tags[$k]
-  set itag = $itags[$k]
-  set vtag = $vtags[$k]
-  alterparam fin_ghz = $fin
-  reset
-  let tstop = 3n + 16/($fin*1e9)
-  tran 0.25p $&tstop 3n 0.25p
-
-  let vcep = v(outp) - v(xdut.tail)
-  let vcen = v(outn) - v(xdut.tail)
-  let hip = vecmax(vcep)
-  let hin = vecmax(vcen)
-  let lop = vecmin(vcep)
-  let lon = vecmin(vcen)
-  if hip > $vcemax
-    set vcemax = "$&hip"
-  end
-  if hin > $vcemax
-    set vcemax = "$&hin"
-  end
-  if lop < $vcemin
-    set vcemin = "$&lop"
-  end
-  if lon < $vcemin
-    set vcemin = "$&lon"
-  end
-
-  linearize v(outp) v(outn) v(c3p) v(c3n) vsense#branch
-  let vd = v(outp) - v(outn)
-  let tw = time - time[0]
-  let w0 = 2*pi*$fin*1e9
-  let a1 = 2*mean(vd*cos(w0*tw))
-  let b1 = 2*mean(vd*sin(w0*tw))
-  let a3 = 2*mean(vd*cos(3*w0*tw))
-  let b3 = 2*mean(vd*sin(3*w0*tw))
-  let p1 = 10*log10((a1^2 + b1^2)/200/1e-3)
-  let p3 = 10*log10((a3^2 + b3^2)/200/1e-3)
-  let vmid = v(c3p) - v(c3n)
-  let am = 2*mean(vmid*cos(3*w0*tw))
-  let bm = 2*mean(vmid*sin(3*w0*tw))
-  let vmid3 = sqrt(am^2 + bm^2)
-  * vsense carries the pair collectors, so it reads the tail less the base current
-  let itail = 1000*mean(vsense#branch)
-  echo "p3f0_$tag = $&p3"
-  echo "p1f0_$tag = $&p1"
-  echo "i_tail_$itag = $&itail"
-  echo "v_mid_3f0_$vtag = $&vmid3"
-  if $k = 2
-    * rejection beyond the 20 dB already in the stand-in
-    let rej = p3 - p1 - 20
-    echo "f0_rej_db = $&rej"
-    echo "i_tail_ma = $&itail"
-  end
-end
-echo "vce_max_v = $vcemax"
-echo "vce_min_v = $vcemin"
-
-* differential kick with no drive
-alterparam i3_ma=0
-alterparam i1_ma=0
-alterparam kick_ua=200
+* 3.75 mA across d1 gives the tone testbench's 0.93 V at tt
+alterparam drive_ma = 3.75
+* reset restores the netlist's options, so the method is set again after it
 reset
-tran 0.25p 3n 0.5n 0.25p
-let vd = v(outp) - v(outn)
-meas tran vd_rest find vd at=0.95n
-let ring = abs(vd - vd_rest)
-meas tran ring_early max ring from=1.07n to=1.17n
-meas tran ring_late max ring from=1.27n to=1.37n
-meas tran ring_end max ring from=2.5n to=3n
-let decay = 20*log10(ring_early/ring_late)/0.2
-let ringuv = 1e6*ring_end
-echo "kick_decay_db_per_ns = $&decay"
-echo "kick_ring_end_uv = $&ringuv"
+option method=trap
+tran $&record_step $&stop $&record_start 0.75p
+
+* last 16 periods and the 16 ending 4 ns earlier
+linearize
+let count = floor(16 / (const.fundamental * (time[1] - time[0])) + 0.5)
+let back = floor(4n / (time[1] - time[0]) + 0.5)
+let gain_db = vector(2)
+let p3f0_dbm = vector(2)
+let collectors_ma = vector(2)
+let window = 0
+while window < 2
+  let last = length(time) - 1 - window * back
+  let first = last - count + 1
+  let phase = 2 * pi * const.fundamental * (time[first,last] - time[first])
+  let c3 = v(c3p)[first,last] - v(c3n)[first,last]
+  let out = v(outp)[first,last] - v(outn)[first,last]
+  let c3_third = sqrt((2 * mean(c3 * cos(3 * phase)))^2 + (2 * mean(c3 * sin(3 * phase)))^2)
+  let out_third = sqrt((2 * mean(out * cos(3 * phase)))^2 + (2 * mean(out * sin(3 * phase)))^2)
+  let gain_db[window] = 20 * log10(out_third / c3_third)
+  let p3f0_dbm[window] = 10 * log10(out_third^2 / 200 / 1e-3)
+  let collectors_ma[window] = 1e3 * mean(l.xnetwork.xloutp.lind#branch[first,last] + l.xnetwork.xloutn.lind#branch[first,last])
+  if window = 0
+    let d1 = v(d1p)[first,last] - v(d1n)[first,last]
+    let a_d1_v = sqrt((2 * mean(d1 * cos(phase)))^2 + (2 * mean(d1 * sin(phase)))^2)
+    let c3_3f0_mv = 1e3 * c3_third
+    let out_peak_v = vecmax(abs(out))
+    let vce_p = v(outp)[first,last] - v(xoutput.tail)[first,last]
+    let vce_n = v(outn)[first,last] - v(xoutput.tail)[first,last]
+    let vce_peak_v = vecmax(vce_p)
+    if vecmax(vce_n) > vce_peak_v
+      let vce_peak_v = vecmax(vce_n)
+    end
+    let vce_min_v = vecmin(vce_p)
+    if vecmin(vce_n) < vce_min_v
+      let vce_min_v = vecmin(vce_n)
+    end
+    let tail_v = mean(v(xoutput.tail)[first,last])
+  end
+  let window = window + 1
+end
+
+let out_over_c3_db = gain_db[0]
+let out_over_c3_drift_db = abs(gain_db[0] - gain_db[1])
+let p3f0 = p3f0_dbm[0]
+let p3f0_drift_db = abs(p3f0_dbm[0] - p3f0_dbm[1])
+let collectors = collectors_ma[0]
+let collectors_drift_ma = abs(collectors_ma[0] - collectors_ma[1])
+echo "out_over_c3_db = $&out_over_c3_db"
+echo "out_over_c3_drift_db = $&out_over_c3_drift_db"
+echo "p3f0_dbm = $&p3f0"
+echo "p3f0_drift_db = $&p3f0_drift_db"
+echo "i_collectors_ma = $&collectors"
+echo "i_collectors_drift_ma = $&collectors_drift_ma"
+echo "a_d1_v = $&a_d1_v"
+echo "c3_3f0_mv = $&c3_3f0_mv"
+echo "out_peak_v = $&out_peak_v"
+echo "vce_peak_v = $&vce_peak_v"
+echo "vce_min_v = $&vce_min_v"
+echo "v_tail_v = $&tail_v"
 .endc
 .end

@@ -1,0 +1,470 @@
+import math
+
+import gdstk
+
+from primitives import Drawing as Primitives, box, devices, main, npn_terminals, snap, um
+
+CELL = "addit_output"
+
+# device sizes in um, as in spice/addit_output.spice
+SIZES = {
+    "pair": ("npn", 2),
+    "xqr": ("npn", 4),
+    "xqa": ("npn", 1),
+    "xqb": ("npn", 1),
+    "xrt": ("rppd", 20, 2.2),
+    "xrr": ("rppd", 1, 3),
+    "xrk": ("rhigh", 0.5, 7.7),
+    "xrbp": ("rppd", 1, 1.65),
+    "xrbn": ("rppd", 1, 1.65),
+    "xpd": ("pmos", 24, 0.5, 2),
+    "xpm": ("pmos", 132, 0.5, 11),
+    "xmpoff": ("pmos", 1, 0.45, 1),
+    "xminvp": ("pmos", 1, 0.45, 1),
+    "xmoff": ("nmos", 1, 0.45, 1),
+    "xminvn": ("nmos", 1, 0.45, 1),
+    "xccp": ("cmim", 9),
+    "xccn": ("cmim", 9),
+    "xcmid": ("cmim", 2),
+    "xcref": ("cmim", 10),
+    "xcoutp": ("cmim", 7.6),
+    "xcoutn": ("cmim", 7.6),
+}
+
+# terminals in schematic order, for the devices that the trunks connect
+NETS = {
+    "xqr": ("REF", "RBASE", "REPE"),
+    "xqa": ("IBO", "IBO", "VSS"),
+    "xqb": ("PGATE", "IBO", "VSS"),
+    "xrr": ("REPE", "VSS"),
+    "xrk": ("REF", "RBASE"),
+    "xrbp": ("REF", "BP"),
+    "xrbn": ("REF", "BN"),
+    "xpd": ("PGATE", "PGATE", "VDD"),
+    "xpm": ("REF", "PGATE", "VDD"),
+    "xmpoff": ("PGATE", "ENL", "VDD"),
+    "xminvp": ("ENL", "ENB", "VDD"),
+    "xmoff": ("IBO", "ENB", "VSS"),
+    "xminvn": ("ENL", "ENB", "VSS"),
+    "xccp": ("C3P", "BP"),
+    "xccn": ("C3N", "BN"),
+    "xcmid": ("C3P", "C3N"),
+    "xcref": ("REF", "VSS"),
+    "xcoutp": ("OUTP", "VSS"),
+    "xcoutn": ("OUTN", "VSS"),
+}
+TERMINALS = {"pmos": "dgs", "nmos": "dgs", "npn": "cbe", "rppd": "ab", "rhigh": "ab", "cmim": "tb"}
+PORTS = "VDD VSS C3P C3N OUTP OUTN BP BN IBO ENB".split()
+PROBES = ["REF"]
+
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+VIA = {M1: (19, 0), M2: (29, 0), M3: (49, 0), M4: (66, 0)}
+ABOVE = {M1: M2, M2: M3, M3: M4, M4: M5}
+GATPOLY, CONT, PSD, NWELL, TGO, TOPVIA1 = (5, 0), (6, 0), (14, 0), (31, 0), (44, 0), (125, 0)
+WIRE = 0.3
+SPACE = {M2: 0.22, M3: 0.22, M4: 0.22}
+BUILDER = {"pmos": "mos", "nmos": "mos", "npn": "npn", "rppd": "res", "rhigh": "res", "cmim": "cmim"}
+
+
+def make_cells(scratch):
+    calls = {"output_m1_m4": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal4", "vn_columns": 2, "vn_rows": 2})}
+    for name, size in SIZES.items():
+        kind = size[0]
+        if kind == "npn" and size[1] == 1:
+            calls["output_npn1"] = ("npn13G2_fixed", {})
+        elif kind in ("pmos", "nmos"):
+            calls[name + "_dev"] = (kind + "HV", {"w": um(size[1]), "l": um(size[2]), "ng": str(size[3])})
+        elif kind == "npn":
+            calls[name + "_dev"] = ("npn13G2", {"Nx": size[1]})
+        elif kind == "cmim":
+            calls[name + "_dev"] = ("cmim", {"w": um(size[1]), "l": um(size[1])})
+        else:
+            calls[name + "_dev"] = (kind, {"w": um(size[1]), "l": um(size[2]), "b": "0"})
+    return devices(calls, scratch)
+
+
+# placed devices, drawn as in layout/addit_detector.py
+
+class Device:
+    def __init__(self, name, x, y, mode="R0"):
+        self.name, self.x, self.y, self.mode = name, x, y, mode
+        self.size = SIZES[name]
+        self.kind = self.size[0]
+        self.extras = []
+        self.pins = {}
+        getattr(self, "build_" + BUILDER[self.kind])()
+
+    def at(self, x, y):
+        if self.mode == "T":
+            return self.x + y, self.y + x
+        if self.mode == "MX":
+            return self.x + x, self.y - y
+        return self.x + x, self.y + y
+
+    def reference(self, cells):
+        cell = cells["output_npn1" if self.size[:2] == ("npn", 1) else self.name + "_dev"]
+        if self.mode == "T":
+            return gdstk.Reference(cell, (self.x, self.y), rotation=math.pi / 2, x_reflection=True)
+        if self.mode == "MX":
+            return gdstk.Reference(cell, (self.x, self.y), x_reflection=True)
+        return gdstk.Reference(cell, (self.x, self.y))
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.extras.append((layer, x0, y0, x1, y1))
+
+    def pin(self, terminal, layer, x0, y0, x1, y1):
+        self.pins[terminal] = (layer, x0, y0, x1, y1)
+
+    def point(self, terminal, t=0.5):
+        layer, x0, y0, x1, y1 = self.pins[terminal]
+        margin = 0.2
+        if max(x1 - x0, y1 - y0) < 2 * margin:
+            x, y = (x0 + x1) / 2, (y0 + y1) / 2
+        elif x1 - x0 >= y1 - y0:
+            x = x0 + margin + t * max(x1 - x0 - 2 * margin, 0)
+            y = (y0 + y1) / 2
+        else:
+            x = (x0 + x1) / 2
+            y = y0 + margin + t * max(y1 - y0 - 2 * margin, 0)
+        gx, gy = self.at(x, y)
+        return layer, snap(gx), snap(gy)
+
+    def shapes(self):
+        for layer, x0, y0, x1, y1 in self.extras:
+            ax, ay = self.at(x0, y0)
+            bx, by = self.at(x1, y1)
+            yield layer, min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
+
+    def pin_shapes(self):
+        for terminal, (layer, x0, y0, x1, y1) in self.pins.items():
+            ax, ay = self.at(x0, y0)
+            bx, by = self.at(x1, y1)
+            yield terminal, layer, min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
+
+    def build_mos(self):
+        _, w, l, ng = self.size
+        pitch = l + 0.38
+        top = w / ng
+        width = ng * pitch + 0.30
+        gates = [0.34 + j * pitch for j in range(ng)]
+        strips = [0.15 + i * pitch for i in range(ng + 1)]
+        for g in gates:
+            self.box(GATPOLY, g, top, g + l, top + 0.50)
+            self.box(CONT, g + l / 2 - 0.08, top + 0.27, g + l / 2 + 0.08, top + 0.43)
+        self.box(GATPOLY, gates[0], top + 0.20, gates[-1] + l, top + 0.50)
+        bar0 = min(gates[0] + l / 2 - 0.13, (gates[0] + gates[-1] + l) / 2 - 0.30)
+        bar1 = max(gates[-1] + l / 2 + 0.13, (gates[0] + gates[-1] + l) / 2 + 0.30)
+        self.box(M1, bar0, top + 0.22, bar1, top + 0.48)
+        self.pin("g", M1, bar0, top + 0.22, bar1, top + 0.48)
+        if self.kind == "pmos":
+            self.box(PSD, -0.18, top, width + 0.18, top + 0.60)
+        for terminal, chosen, yc in (("s", strips[0::2], top - 0.30), ("d", strips[1::2], 0.30)):
+            for x in chosen:
+                self.box(M1, x - 0.105, yc - 0.145, x + 0.105, yc + 0.145)
+                self.box(VIA[M1], x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
+            x0, x1 = chosen[0] - 0.155, chosen[-1] + 0.155
+            if x1 - x0 < 0.6:
+                x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
+            x0, x1 = (x0 - 0.8, x1) if terminal == "s" else (x0, x1 + 0.8)
+            self.box(M2, x0, yc - 0.145, x1, yc + 0.145)
+            self.pin(terminal, M2, x0, yc - 0.145, x1, yc + 0.145)
+
+    def build_npn(self):
+        nx = self.size[1]
+        span = 1.85 * (nx - 1)
+        self.pin("c", M1, -0.6, 4.05, -0.6, 4.05)
+        self.box(M1, -0.75, 1.10, -0.45, 4.25)
+        self.pin("b", M1, 0.6 + span, -3.75, 0.6 + span, -3.75)
+        self.box(M1, 0.45 + span, -3.95, 0.75 + span, -1.10)
+        self.pin("e", M2, -0.5, 0, span + 0.5, 0)
+
+    def build_res(self):
+        _, w, l = self.size
+        self.pin("a", M1, w / 2, -0.28, w / 2, -0.28)
+        self.pin("b", M1, w / 2, l + 0.28, w / 2, l + 0.28)
+
+    def build_cmim(self):
+        w = self.size[1]
+        shift = CAP_SHIFT.get(self.name, -w / 4)
+        xt, xb = snap(w / 2 + shift), snap(w / 2 - shift)
+        yt, yb = w + 1.25, -1.5
+        if w < 3:
+            # the kit's plate strap of a small capacitor is narrower than TM1.a
+            self.box(TM1, min(xt - 0.82, 0.37), 0.37, max(xt + 0.82, w - 0.37), yt + 0.63)
+        else:
+            self.box(TM1, xt - 0.82, w - 1.0, xt + 0.82, yt + 0.63)
+        self.box(TOPVIA1, xt - 0.21, yt - 0.21, xt + 0.21, yt + 0.21)
+        self.box(M5, xt - 0.35, yt - 0.35, xt + 0.35, yt + 0.35)
+        self.box(M5, xb - 0.35, yb - 0.35, xb + 0.35, -0.5)
+        for x, y in ((xt, yt), (xb, yb)):
+            for layer in (M3, M4):
+                self.box(layer, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+                for dx in (-0.205, 0.205):
+                    for dy in (-0.205, 0.205):
+                        self.box(VIA[layer], x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
+        self.pin("t", M3, xt, yt, xt, yt)
+        self.pin("b", M3, xb, yb, xb, yb)
+
+
+# floorplan
+# the pair row sits at y = 0 with its collector tracks above, the tail resistor and the output
+# capacitors above those; bases, coupling and bias run downwards from the row
+PAIR = ["xq1a", "xq2a", "xq2b", "xq1b"]
+PAIR_NETS = {"xq1": ("OUTP", "BP"), "xq2": ("OUTN", "BN")}
+TRACK = 5.0
+GAP = 1.0
+
+PLACE = [
+    # coupling, mirrored about the axis
+    ("xccp", -21.0, -22.0, "R0"), ("xccn", 12.0, -22.0, "R0"), ("xcmid", -1.0, -17.0, "R0"),
+    ("xrbp", -6.225, -24.0, "R0"), ("xrbn", 5.225, -24.0, "R0"),
+    # replica and reference mirror
+    ("xqa", -16.0, -34.0, "R0"), ("xqb", -9.3, -34.0, "R0"), ("xqr", 2.0, -34.0, "R0"),
+    ("xrk", 13.0, -38.0, "R0"), ("xrr", 17.0, -38.0, "R0"),
+    ("xcref", 22.0, -42.5, "R0"),
+    # pmos row in one nwell
+    ("xpd", -18.0, -58.0, "R0"), ("xpm", -12.0, -58.0, "R0"),
+    ("xmpoff", 2.0, -58.0, "R0"), ("xminvp", 6.0, -58.0, "R0"),
+    # nmos
+    ("xmoff", 2.0, -66.0, "R0"), ("xminvn", 6.0, -66.0, "R0"),
+]
+CAP_SHIFT = {"xcoutp": 1.9}
+
+# metal4 trunks of each net, with the x of the metal3 riser that joins them
+ROUTES = {
+    "BP": ([-7.0], None), "BN": ([-7.7], None),
+    "C3P": ([-9.2], None), "C3N": ([-10.0], None),
+    "REF": ([-27.2, -44.0], 24.5),
+    "VSS": ([-28.3, -68.0], -24.0), "IBO": ([-29.0, -68.8], -20.5),
+    "RBASE": ([-31.0], None), "REPE": ([-41.7], None),
+    "PGATE": ([-45.0], None),
+    "VDD": ([-61.0], None),
+    "ENL": ([-62.0], None), "ENB": ([-63.0], None),
+}
+PIN_T = {"xpd.s": 0.0, "xpd.d": 1.0, "xpm.s": 0.1, "xpm.d": 0.9}
+
+PTAP = (-12.0, -70.0)
+NTAPS = [(-15.5, -61.5), (3.5, -61.5)]
+
+
+class Drawing(Primitives):
+    def __init__(self, cell):
+        super().__init__(cell)
+        self.wires = []
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        super().rect(layer, x0, y0, x1, y1)
+        if net is not None and layer in SPACE:
+            self.wires.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net))
+
+    def via(self, lower, x, y, net):
+        self.rect(VIA[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if lower != M1:
+            self.rect(lower, x - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
+        self.rect(ABOVE[lower], x - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
+
+    # spacing between nets on metal2 to metal4
+    def check(self):
+        problems = []
+        wires = sorted(self.wires, key=lambda wire: wire[1])
+        for i, (layer, x0, y0, x1, y1, net) in enumerate(wires):
+            gap = SPACE[layer]
+            for other in wires[i + 1:]:
+                if other[1] >= x1 + gap:
+                    break
+                if other[0] != layer:
+                    continue
+                dx = max(other[1] - x1, x0 - other[3], 0)
+                dy = max(other[2] - y1, y0 - other[4], 0)
+                if other[5] == net and dx == 0 and dy == 0:
+                    continue
+                if other[5] == net:
+                    continue
+                if dx * dx + dy * dy < gap * gap - 1e-6:
+                    problems.append(f"{layer} {net} ({x0:.2f},{y0:.2f},{x1:.2f},{y1:.2f}) near {other[5]} "
+                                    f"({other[1]:.2f},{other[2]:.2f},{other[3]:.2f},{other[4]:.2f})")
+        return problems
+
+
+def connect(drawing, devices, extra_pins):
+    columns = {}
+    for device in devices.values():
+        for index, terminal in enumerate(TERMINALS[device.kind]):
+            key = f"{device.name}.{terminal}"
+            columns.setdefault(NETS[device.name][index], []).append(
+                (key,) + device.point(terminal, PIN_T.get(key, 0.5)))
+    for net, points in extra_pins.items():
+        columns.setdefault(net, []).extend((net + ".extra",) + point for point in points)
+    for net, pins in columns.items():
+        trunks, riser = ROUTES[net]
+        spans = {y: [] for y in trunks}
+        for key, layer, x, y in pins:
+            trunk = min(trunks, key=lambda t: abs(t - y))
+            spans[trunk].append(x)
+            if layer == M1:
+                drawing.via(M1, x, y, net)
+            if layer in (M1, M2):
+                drawing.via(M2, x, y, net)
+            low, high = min(y, trunk), max(y, trunk)
+            if high - low < 0.3:
+                high = low + 0.3
+            drawing.rect(M3, x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2, net)
+            drawing.via(M3, x, trunk, net)
+        if riser is not None:
+            drawing.rect(M3, riser - WIRE / 2, min(trunks) - WIRE / 2, riser + WIRE / 2, max(trunks) + WIRE / 2, net)
+            for trunk in trunks:
+                drawing.via(M3, riser, trunk, net)
+                spans[trunk].append(riser)
+        for trunk, xs in spans.items():
+            if not xs:
+                continue
+            if max(xs) - min(xs) < 0.5:
+                xs.append(min(xs) + 0.5)
+            drawing.rect(M4, min(xs) - WIRE / 2, trunk - WIRE / 2, max(xs) + WIRE / 2, trunk + WIRE / 2, net)
+        if net in PORTS or net in PROBES:
+            x, y = min(spans[trunks[0]]), trunks[0]
+            drawing.cell.add(gdstk.rectangle((snap(x - 0.15), snap(y - 0.15)), (snap(x + 0.15), snap(y + 0.15)),
+                                             layer=M4[0], datatype=2))
+            drawing.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=M4[0], texttype=25))
+
+
+def twisted_pair(draw, inner, outer, reach, gap, nets):
+    """Two tracks that swap on the axis; net A runs inner on the left, net B stays in Metal2."""
+    width = inner[1] - inner[0]
+    jog0 = gap / 2
+    jog1 = jog0 + width
+    low, high = min(inner[0], outer[0]), max(inner[1], outer[1])
+    a, b = nets
+    draw.rect(M2, -reach, outer[0], jog1, outer[1], b)
+    draw.rect(M2, jog0, low, jog1, high, b)
+    draw.rect(M2, jog0, inner[0], reach, inner[1], b)
+    landing = jog1 + gap
+    draw.rect(M2, -reach, inner[0], -jog0, inner[1], a)
+    draw.rect(M3, -jog1, low, -jog0, high, a)
+    draw.rect(M3, -jog1, outer[0], landing + width, outer[1], a)
+    draw.rect(M2, landing, outer[0], reach, outer[1], a)
+    draw.vias("Via2", -jog1, inner[0], -jog0, inner[1])
+    draw.vias("Via2", landing, outer[0], landing + width, outer[1])
+
+
+def build(scratch):
+    cells = make_cells(scratch)
+    top = gdstk.Cell(CELL)
+    draw = Drawing(top)
+
+    # output pair in common centroid, A B B A
+    unit = cells["pair_dev"]
+    unit_box = box(unit)
+    unit_width = unit_box[2] - unit_box[0]
+    collector_bar, base_bar, emitter_bar = npn_terminals(unit)
+    row_left = -len(PAIR) / 2 * unit_width
+    inner = (unit_box[3] + 0.8, unit_box[3] + 0.8 + TRACK)
+    outer = (inner[1] + GAP, inner[1] + GAP + TRACK)
+    centres = []
+    base_pins = {"BP": [], "BN": []}
+    for index, name in enumerate(PAIR):
+        origin = row_left + index * unit_width - unit_box[0]
+        top.add(gdstk.Reference(unit, (snap(origin), 0)))
+        centre = origin + (collector_bar[0] + collector_bar[2]) / 2
+        centres.append(centre)
+        collector, base = PAIR_NETS[name[:3]]
+        band = inner if (collector == "OUTP") == (centre < 0) else outer
+        draw.rect(M1, centre - 1.5, collector_bar[1], centre + 1.5, band[1])
+        draw.vias("Via1", centre - 1.5, band[0], centre + 1.5, band[1])
+        base_x = origin + base_bar[2] - 0.45
+        draw.rect(M1, base_x - 0.15, -3.95, base_x + 0.15, base_bar[3])
+        base_pins[base].append((M1, snap(base_x), -3.75))
+    reach = centres[-1] + 1.5
+    twisted_pair(draw, inner, outer, reach, GAP, ("OUTP", "OUTN"))
+    draw.pin("Metal2", "OUTP", -reach, inner[0], -reach + 2.0, inner[1])
+    draw.pin("Metal2", "OUTN", reach - 2.0, inner[0], reach, inner[1])
+
+    # TAIL: emitter bars joined in Metal2 and Metal3, up in Metal4 and Metal5 to the resistor
+    tail_left = row_left - unit_box[0] + emitter_bar[0]
+    for layer in (M2, M3):
+        draw.rect(layer, tail_left, emitter_bar[1], -tail_left, emitter_bar[3], "TAIL")
+    draw.vias("Via2", tail_left, emitter_bar[1], -tail_left, emitter_bar[3])
+    draw.pin("Metal2", "TAIL", -1.0, emitter_bar[1], 1.0, emitter_bar[3])
+    # output capacitors above the track ends, top plates dropped onto the inner tracks
+    size = SIZES["xcoutp"][1]
+    cap_y = outer[1] + 3.0
+    vss_points = []
+    for name, net, left in (("xcoutp", "OUTP", -reach - 4.7), ("xcoutn", "OUTN", reach - 2.9)):
+        cap = Device(name, left, cap_y + size, "MX")
+        top.add(cap.reference(cells))
+        for layer, x0, y0, x1, y1 in cap.shapes():
+            draw.rect(layer, x0, y0, x1, y1)
+        _, xt, yt = cap.point("t")
+        draw.rect(M3, xt - 0.35, inner[0] + 1.0, xt + 0.35, yt, net)
+        draw.vias("Via2", xt - 0.35, inner[0] + 1.0, xt + 0.35, inner[1] - 1.0)
+        _, xb, yb = cap.point("b")
+        vss_points.append((M3, xb, yb))
+
+    # tail resistor on the axis above the capacitors
+    resistor = cells["xrt_dev"]
+    resistor_box = box(resistor)
+    resistor_y = cap_y + size + 3.5 - resistor_box[1]
+    draw.place(resistor, -10.0, resistor_y)
+    tail_pad = (-10.0, resistor_y - 1.8, 10.0, resistor_y - 0.13)
+    strap = 4.0
+    # Metal5 alone over the tracks, because Metal4 there coupled 7 fF to OUTP's crossover and 2.6 fF to OUTN
+    draw.rect(M5, -strap, emitter_bar[1], strap, tail_pad[3])
+    for bottom, top_edge in ((emitter_bar[1], inner[0] - 0.5), (outer[1] + 0.5, tail_pad[3])):
+        draw.rect(M4, -strap, bottom, strap, top_edge, "TAIL")
+        draw.vias("Via4", -strap, bottom, strap, top_edge)
+    draw.vias("Via3", -strap, emitter_bar[1], strap, emitter_bar[3])
+    draw.rect(M1, *tail_pad)
+    for layer in (M2, M3, M4):
+        draw.rect(layer, *tail_pad, "TAIL")
+    for via in ("Via1", "Via2", "Via3"):
+        draw.vias(via, *tail_pad)
+    vss_pad = (-10.0, resistor_y + 2.33, 10.0, resistor_y + 3.6)
+    draw.rect(M1, *vss_pad)
+    vss_points.append((M1, 0.0, snap(vss_pad[3] - 0.3)))
+
+    # bias and coupling devices on the trunks
+    placed = {name: Device(name, x, y, mode) for name, x, y, mode in PLACE}
+    for device in placed.values():
+        top.add(device.reference(cells))
+        for layer, x0, y0, x1, y1 in device.shapes():
+            draw.rect(layer, x0, y0, x1, y1)
+        for terminal, layer, x0, y0, x1, y1 in device.pin_shapes():
+            net = NETS[device.name][TERMINALS[device.kind].index(terminal)]
+            if layer in SPACE:
+                draw.wires.append((layer, x0, y0, x1, y1, net))
+
+    # wells and thick oxide
+    for kind in ("pmos", "nmos"):
+        corners = [device.at(*corner) for device in placed.values() if device.kind == kind
+                   for corner in cells[device.name + "_dev"].bounding_box()]
+        xs, ys = [x for x, _ in corners], [y for _, y in corners]
+        draw.rect(TGO, min(xs), min(ys), max(xs), max(ys))
+        if kind == "pmos":
+            draw.rect(NWELL, min(xs), min(y for _, y in NTAPS) - 0.24, max(xs), max(ys))
+    draw.tap(*PTAP)
+    for x, y in NTAPS:
+        draw.tap(x, y, well=True)
+
+    extra = dict(base_pins)
+    extra["VSS"] = [(M1, PTAP[0] + 0.5, PTAP[1] + 0.5)]
+    extra["VDD"] = [(M1, x + 0.5, y + 0.5) for x, y in NTAPS]
+    connect(draw, placed, extra)
+
+    # VSS at the top: resistor and output capacitors, down the left edge to the bias trunks
+    edge = -reach - 9.0
+    top_trunk = vss_pad[3] + 1.5
+    for layer, x, y in vss_points:
+        if layer == M1:
+            draw.via(M1, x, y, "VSS")
+            draw.via(M2, x, y, "VSS")
+        draw.rect(M3, x - WIRE / 2, min(y, top_trunk) - WIRE / 2, x + WIRE / 2, max(y, top_trunk) + WIRE / 2, "VSS")
+        draw.via(M3, x, top_trunk, "VSS")
+    xs = [x for _, x, _ in vss_points] + [edge]
+    draw.rect(M4, min(xs) - 1.0, top_trunk - 1.0, max(xs) + 1.0, top_trunk + 1.0, "VSS")
+    draw.rect(M4, edge - 1.0, ROUTES["VSS"][0][0] - 1.0, edge + 1.0, top_trunk + 1.0, "VSS")
+    draw.rect(M4, edge - 1.0, ROUTES["VSS"][0][0] - WIRE / 2, ROUTES["VSS"][1] + WIRE / 2, ROUTES["VSS"][0][0] + WIRE / 2, "VSS")
+    return top, draw.check()
+
+
+if __name__ == "__main__":
+    main(CELL, build)
