@@ -211,8 +211,8 @@ class Device:
 # capacitors above those; bases, coupling and bias run downwards from the row
 PAIR = ["xq1a", "xq2a", "xq2b", "xq1b"]
 PAIR_NETS = {"xq1": ("OUTP", "BP"), "xq2": ("OUTN", "BN")}
-TRACK = 5.0
-GAP = 1.0
+TRACK = 3.5
+GAP = 2.0
 
 PLACE = [
     # coupling, mirrored about the axis
@@ -369,13 +369,24 @@ def build(scratch):
         centres.append(centre)
         collector, base = PAIR_NETS[name[:3]]
         band = inner if (collector == "OUTP") == (centre < 0) else outer
-        draw.rect(M1, centre - 1.5, collector_bar[1], centre + 1.5, band[1])
-        draw.vias("Via1", centre - 1.5, band[0], centre + 1.5, band[1])
+        draw.rect(M1, centre - 1.0, collector_bar[1], centre + 1.0, band[1])
+        draw.vias("Via1", centre - 1.0, band[0], centre + 1.0, band[1])
         base_x = origin + base_bar[2] - 0.45
         draw.rect(M1, base_x - 0.15, -3.95, base_x + 0.15, base_bar[3])
         base_pins[base].append((M1, snap(base_x), -3.75))
     reach = centres[-1] + 1.5
     twisted_pair(draw, inner, outer, reach, GAP, ("OUTP", "OUTN"))
+
+    # straight runs doubled in Metal3 for the collector current, clear of the crossover and the capacitor drops
+    jog0 = GAP / 2
+    jog1 = jog0 + TRACK
+    landing = jog1 + GAP
+    for net, band, x0, x1, vias in (("OUTP", inner, -reach, -jog0, (-reach + 2.0, -jog1 - 0.5)),
+                                    ("OUTN", inner, jog0, reach, (jog0, reach - 2.0)),
+                                    ("OUTN", outer, -reach + 2.5, -jog1 - GAP, (-reach + 2.5, -jog1 - GAP)),
+                                    ("OUTP", outer, -jog1, reach - 2.5, (landing + TRACK + 0.5, reach - 2.5))):
+        draw.rect(M3, x0, band[0], x1, band[1], net)
+        draw.vias("Via2", vias[0], band[0], vias[1], band[1])
     draw.pin("Metal2", "OUTP", -reach, inner[0], -reach + 2.0, inner[1])
     draw.pin("Metal2", "OUTN", reach - 2.0, inner[0], reach, inner[1])
 
