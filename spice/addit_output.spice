@@ -7,13 +7,14 @@ xccn C3N BN cap_cmim w=9u l=9u
 xcmid C3P C3N cap_cmim w=2.0u l=2.0u
 
 * output pair
-* 2 x nx=2 a side, about 1.2 mA per nx quiet, near the fT peak of sizing/npn13g2_gm_ic_ft.csv
+* 2 x nx=2 a side, about 1.1 mA per nx quiet, near the fT peak of sizing/npn13g2_gm_ic_ft.csv
 xq1a OUTP BP TAIL VSS npn13G2 Nx=2
 xq1b OUTP BP TAIL VSS npn13G2 Nx=2
 xq2a OUTN BN TAIL VSS npn13G2 Nx=2
 xq2b OUTN BN TAIL VSS npn13G2 Nx=2
 
 * tail resistor
+* 32 ohm at tt, so the tail sits near 0.3 V at every corner and the pair's VCE stays under 1.5 V at fast
 xrt TAIL VSS VSS rppd w=20u l=2.2u b=0
 
 * replica bias
@@ -29,7 +30,8 @@ xcref REF VSS cap_cmim w=10u l=10u
 xrbp BP REF VSS rppd w=1u l=1.65u b=0
 xrbn BN REF VSS rppd w=1u l=1.65u b=0
 
-* 0.55 mA reference from ibo
+* 0.5 mA reference from ibo
+* ref leaves the 1:5.5 pmos mirror only 0.19 V at slow, where it gives 0.45 mA
 xqa IBO IBO VSS VSS npn13G2 Nx=1
 xqb PGATE IBO VSS VSS npn13G2 Nx=1
 xpd PGATE PGATE VDD VDD sg13_hv_pmos w=24u l=0.5u ng=2 as=7.2p ad=7.2p ps=48.6u pd=48.6u
