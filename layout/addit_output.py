@@ -67,7 +67,7 @@ BUILDER = {"pmos": "mos", "nmos": "mos", "npn": "npn", "rppd": "res", "rhigh": "
 
 
 def make_cells(scratch):
-    calls = {"output_m1_m4": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal4", "vn_columns": 2, "vn_rows": 2})}
+    calls = {}
     for name, size in SIZES.items():
         kind = size[0]
         if kind == "npn" and size[1] == 1:
@@ -276,8 +276,6 @@ class Drawing(Primitives):
                     continue
                 dx = max(other[1] - x1, x0 - other[3], 0)
                 dy = max(other[2] - y1, y0 - other[4], 0)
-                if other[5] == net and dx == 0 and dy == 0:
-                    continue
                 if other[5] == net:
                     continue
                 if dx * dx + dy * dy < gap * gap - 1e-6:
@@ -396,6 +394,7 @@ def build(scratch):
         draw.rect(layer, tail_left, emitter_bar[1], -tail_left, emitter_bar[3], "TAIL")
     draw.vias("Via2", tail_left, emitter_bar[1], -tail_left, emitter_bar[3])
     draw.pin("Metal2", "TAIL", -1.0, emitter_bar[1], 1.0, emitter_bar[3])
+
     # output capacitors above the track ends, top plates dropped onto the inner tracks
     size = SIZES["xcoutp"][1]
     cap_y = outer[1] + 3.0
@@ -418,7 +417,7 @@ def build(scratch):
     draw.place(resistor, -10.0, resistor_y)
     tail_pad = (-10.0, resistor_y - 1.8, 10.0, resistor_y - 0.13)
     strap = 4.0
-    # Metal5 alone over the tracks, because Metal4 there coupled 7 fF to OUTP's crossover and 2.6 fF to OUTN
+    # Metal5 alone over the tracks, because Metal4 there coupled OUTP's crossover to the tail by 3 fF more than OUTN
     draw.rect(M5, -strap, emitter_bar[1], strap, tail_pad[3])
     for bottom, top_edge in ((emitter_bar[1], inner[0] - 0.5), (outer[1] + 0.5, tail_pad[3])):
         draw.rect(M4, -strap, bottom, strap, top_edge, "TAIL")
