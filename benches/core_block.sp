@@ -1,9 +1,9 @@
 ADDIT core block testbench
 .include spice/addit.spice
-.include spice/addit_input.spice
-* the drawn detector, extracted by make layout, so that Vos is the macro's own
+* the other three blocks as drawn, extracted by make layout, so that the block is driven and loaded as in the macro
+.include build/extracted/addit_input.spice
 .include build/extracted/addit_detector.spice
-.include spice/addit_output.spice
+.include build/extracted/addit_output.spice
 .include benches/fixture.inc
 
 .param pin_dbm=0 fin_ghz=12.5 tone_ns=20 dvos_mv=0

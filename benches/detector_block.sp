@@ -1,9 +1,9 @@
 ADDIT detector block testbench
 .include spice/addit.spice
-.include spice/addit_input.spice
-* the drawn core, extracted by make layout
+* the other three blocks as drawn, extracted by make layout, so that the block is driven and loaded as in the macro
+.include build/extracted/addit_input.spice
 .include build/extracted/addit_core.spice
-.include spice/addit_output.spice
+.include build/extracted/addit_output.spice
 .include benches/fixture.inc
 
 .param pin_dbm=-5 pin_step_dbm=5 fin_ghz=12.5

@@ -1,9 +1,9 @@
 ADDIT input block testbench
 .include spice/addit.spice
-* the drawn core and detector, extracted by make layout, so that d1 is loaded as in the macro
+* the other three blocks as drawn, extracted by make layout, so that the block is driven and loaded as in the macro
 .include build/extracted/addit_core.spice
 .include build/extracted/addit_detector.spice
-.include spice/addit_output.spice
+.include build/extracted/addit_output.spice
 .include benches/fixture.inc
 
 .param pin=0 fin=12.5

@@ -1,6 +1,7 @@
 ADDIT output block testbench
 .include spice/addit.spice
-.include spice/addit_input.spice
+* the other three blocks as drawn, extracted by make layout, so that the block is driven and loaded as in the macro
+.include build/extracted/addit_input.spice
 .include build/extracted/addit_core.spice
 .include build/extracted/addit_detector.spice
 .include benches/fixture.inc

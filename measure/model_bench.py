@@ -58,8 +58,8 @@ class Runner:
     def cells(self, model):
         if model:
             return [ROOT / "spice/addit_model.spice", model]
-        return [pathlib.Path(self.netlist), ROOT / "build/extracted/addit_detector.spice",
-                ROOT / "spice/addit_input.spice", ROOT / "spice/addit_output.spice"]
+        return [pathlib.Path(self.netlist)] + [ROOT / f"build/extracted/addit_{name}.spice"
+                                               for name in ("input", "detector", "output")]
 
     def run(self, name, deck, model=None, parameters=None):
         """Runs benches/DECK with the transistor cells, or with the model whose cards are in the
