@@ -7,7 +7,7 @@ CELL = "addit_core"
 # device sizes of spice/addit_core.spice (um)
 SIZES = {
     "quad": 2,            # npn13G2 Nx of xq1a .. xq4b
-    "neutral": 4,         # xqn1, xqn2
+    "neutral": 3,         # xqn1, xqn2
     "sink": 4,            # xqs1 .. xqs9
     "diode": 1,           # xqd
     "xcc": 14.1,          # cap_cmim, square

@@ -34,9 +34,12 @@ xq4b C3N b4 TAIL VSS npn13G2 Nx=2
 * the quad's base-collector capacitance feeds (1 - 0.2) of the drive to the outputs in quadrature,
 * an f0 residue that no Vos can null. A base-collector junction of the same device type from each
 * full-drive base to the opposite output cancels it and tracks Cbc over the corners; the emitter
-* is tied to the base. Nx=4 nulls f0 best in the macro (48 dB at tt against 43 dB with Nx=3).
-xqn1 C3P b1 b1 VSS npn13G2 Nx=4
-xqn2 C3N b2 b2 VSS npn13G2 Nx=4
+* is tied to the base. With 300 fF of coupling and 0.93 V at d1, Nx=3 leaves the f0 floor at the
+* core's null 43 dB down at tt, against 36 dB with Nx=4 and 54 dB with Nx=2. Some excess junction
+* takes part of the quad's 5f0 off C3, and 5f0 limits the macro's HRR, so Nx=2 would give up
+* 1.5 dB of HRR for floor that is not needed.
+xqn1 C3P b1 b1 VSS npn13G2 Nx=3
+xqn2 C3N b2 b2 VSS npn13G2 Nx=3
 
 * tail sink, 36 Nx at the density of the Nx=1 diode, 180 uA from the bias line to 6.3 mA
 xqd IBC IBC VSS VSS npn13G2 Nx=1
