@@ -24,7 +24,7 @@ from results_table import COMPARED, limit_text, statuses, worst  # noqa: E402
 
 GENERATOR = "scripts/datasheet.py"
 CORNERS = ("tt", "slow", "fast")
-DRAWN_BLOCKS = ("addit_core", "addit_detector")
+DRAWN_BLOCKS = ("addit_input", "addit_core", "addit_detector", "addit_output")
 COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
 NOMINAL = {"pin_dbm": 0.0, "fin_ghz": 12.5}
 F0 = 12.5e9
@@ -32,7 +32,7 @@ SWEEP_COLUMNS = ("corner", "pin_dbm", "fin_ghz", "p3f0_dbm", "hrr_db", "worst_or
                  "line2_dbc", "line4_dbc", "line5_dbc", "hrr_drift_db")
 WAKE_COLUMNS = ("corner", "time_ns", "p3f0_dbm", "hrr_db")
 RUN_KEYS = ("commit", "command", "made", "t_wake_ns", "failures")
-LAYOUTS = ("addit_core_layout.png", "addit_detector_layout.png")
+LAYOUTS = tuple(block + "_layout.png" for block in DRAWN_BLOCKS)
 LABELS = {"pin_dbm": "input power (dBm)", "fin_ghz": "input frequency (GHz)", "hrr_db": "HRR (dB)",
           "p3f0_dbm": "3f0 output (dBm)"}
 UNITS = {"pin_dbm": "dBm", "fin_ghz": "GHz", "hrr_db": "dB", "p3f0_dbm": "dBm"}
@@ -547,7 +547,7 @@ def build(run_folder, sweep_folder, out):
         "Pirbazari and Mazzanti, \"E-band Frequency Sextupler with >35dB Harmonics Rejection over 20GHz",
         "Bandwidth in 55nm BiCMOS\", Section IV. An envelope detector sets the offset between the core",
         "pairs from the drive amplitude, which keeps f0 suppressed across input power.",
-        "An input pair with an f0 tank drives the core, an output pair on a current-sink tail with a",
+        "An input pair with an f0 tank drives the core, an output pair on a resistor-defined tail with a",
         "3f0 tank drives the load, and EN low puts the macro to sleep.")
 
     text += heading("Pins", "-")
@@ -577,12 +577,13 @@ def build(run_folder, sweep_folder, out):
 
     text += heading("Results", "-")
     text += paragraph(
-        "The figures come from ``signoff run`` of signoff/addit.toml, signoff/addit_core.toml and",
-        f"signoff/addit_detector.toml on commit {commit}, and the values of addit were written {made}.",
+        "The figures come from ``signoff run`` of signoff/addit.toml and of the configurations of the drawn",
+        f"blocks ({', '.join(f'signoff/{block}.toml' for block in DRAWN_BLOCKS)}) on commit {commit},",
+        f"and the values of addit were written {made}.",
         "Each is the worst over the row's input levels, band edges or mismatch samples at that corner.",
         "A row reads not held at a corner that it does not name, and not run where its bench has not run.",
-        "The runs ended " + ", ".join(f"SIGNOFF {verdicts[name]} for {name}" for name in ("addit", DRAWN_BLOCKS[0]))
-        + f" and SIGNOFF {verdicts[DRAWN_BLOCKS[1]]} for {DRAWN_BLOCKS[1]}.")
+        "The runs ended " + ", ".join(f"SIGNOFF {verdicts[name]} for {name}" for name in ("addit",) + DRAWN_BLOCKS[:-1])
+        + f" and SIGNOFF {verdicts[DRAWN_BLOCKS[-1]]} for {DRAWN_BLOCKS[-1]}.")
     header = ["Row", "Condition", "Limit", "tt", "slow", "fast", "Unit", "View", "Status"]
     widths = [12, 30, 10, 7, 7, 7, 5, 12, 10]
 
@@ -594,15 +595,19 @@ def build(run_folder, sweep_folder, out):
     text += list_table("Rows of the specification", header,
                        [cells(line) for line in lines[:len(specification)]], widths)
     text += list_table("Rows of the project", header, [cells(line) for line in lines[len(specification):]], widths)
-    if drawn:
+    if drawn and schematic:
         text += paragraph(
             f"Extracted figures simulate {' and '.join(drawn)} from their layout extraction and",
-            f"{' and '.join(schematic) or 'no other block'} from their schematics.",
+            f"{' and '.join(schematic)} from their schematics.",
             "The tables of signoff label such a mixed run schematic.")
+    elif drawn:
+        text += paragraph("Extracted figures simulate every block from its layout extraction, with the lumped",
+                          "inductors, traps and wire loads between the blocks from the schematic.")
     text += list_table("Rows of the drawn blocks", ["Block", *header],
                        [[block, *cells(line)] for block, line in blocks], [10, 12, 26, 9, 7, 7, 7, 5, 8, 9])
     if all(status == "pass" for check in checks.values() for status in check.values()):
-        text += paragraph(f"{' and '.join(DRAWN_BLOCKS)} pass DRC and LVS in their own configurations.")
+        text += paragraph(f"{', '.join(DRAWN_BLOCKS[:-1])} and {DRAWN_BLOCKS[-1]} pass DRC and LVS in their own "
+                          "configurations.")
     else:
         text += paragraph("In their own configurations, " + ", and ".join(
             f"{block} reads {checks[block]['drc']} in DRC and {checks[block]['lvs']} in LVS"

@@ -135,7 +135,7 @@ def report(results, t_wake, commit, made, cpu, failures):
         f"{commit} by ``{COMMAND}`` ({made}). The input power runs from -10 to +8 dBm in 1 dB steps at "
         "12.5 GHz and the input frequency from 11 to 14 GHz in 100 MHz steps at 0 dBm. Each point is a "
         f"{record_ns():g} ns tone record read over its last 16 periods, as in the tone testbench. The transistor "
-        "points beside the model are tone runs of the transistor macro (extracted core and detector) "
+        "points beside the model are tone runs of the transistor macro (every block extracted) "
         f"made by the same command. The sweep took {cpu['fit'] / 60:.1f} CPU minutes for the three fits, "
         f"{cpu['transistor'] / 60:.1f} for the transistor points and {cpu['model'] / 60:.1f} for the "
         "model runs. The fit holds drives from -5 to +5 dBm at 12.5 GHz; outside them the detector's "
