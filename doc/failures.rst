@@ -102,6 +102,23 @@ Deeper f0 floor traded for a faster Vos
    (``signoff sim`` of the core testbench on the working tree of commit ffb18e4). The row
    core_f0_floor of the drawn core still holds its 35 dB.
 
+Neutralizers sized for an old operating point
+   The Nx=4 neutralizers were sized with 400 fF of coupling and 0.75 V of drive at D1. With 300 fF
+   and 0.93 V they over-neutralized by about 3.4 fF at tt, and the f0 left at the core's null was
+   4.8 mV in quadrature with the line that Vos moves, so the floor was 35.7 dB. The neutralizer's
+   junction is 1.76 fF per emitter at tt and scales with Nx, and Nx=3 takes the floor to 42.8,
+   45.5 and 46.0 dB (tt, slow, fast; ``signoff run`` of the core's configuration on commit
+   1858bd9). The size depends on how much of the drive reaches the full-drive bases, so it must be
+   checked again whenever the coupling capacitors change.
+
+The deepest f0 null is not the best HRR
+   Nx=2 would take the floor to 54 dB at tt, but the junction beyond what cancels the quad's
+   feedthrough also took part of the quad's 5f0 off C3 (11.8 mV of 5f0 at C3 with Nx=4 against
+   14.9 mV with Nx=2), and 5f0 limits HRR. Nx=2 cost 3.1 dB of HRR at tt and Nx=3 costs 1.6 dB
+   (tone runs at tt on the core's branch before commit 1858bd9), so Nx=3 was taken. A series MIM
+   to scale the junction was not tried, because the node between them has no DC path and its
+   junction would no longer track the quad's.
+
 
 Input block
 -----------
@@ -169,6 +186,11 @@ Input pair VBC at slow
    0.64 V at +5 dBm, above the plan's 0.3 V. The divider was not lowered, because each 0.07 V off
    VBC takes the same from the sinks' headroom, which is 0.36 V at slow. The case is argued in the
    design review.
+
+Termination resistors off the grid
+   The first drawing failed the kit's 5 nm grid check on every layer of the four termination
+   resistors, because lengths of 0.596 and 0.788 um put the PCell's edges off the grid. Both were
+   rounded onto it in the schematic and the layout (0.595 and 0.79 um, about 0.1% of resistance).
 
 
 Detector and bias
@@ -290,10 +312,39 @@ Output pair starved of drive in the macro
 Output stage short of current and sensitive to beta
    The 23 ohm tail resistor carried 7.7, 8.5 and 9.4 mA (slow, tt, fast) rather than 12 mA, and
    the pair's bases hung on 2.2 kohm from IBO, so half beta took P3f0 at tt down by 1.5 dB. The 75 fF
-   coupling capacitors passed only 65% of C3 to the bases. The tail is now four nx = 10 sinks at 11
-   mA, mirrored 1:20 from a reference whose own base current through 1.7 kohm cancels the sinks'
-   base current, the bases sit on a divider of about 1.15 kohm, and the coupling is 123 fF. Half
-   beta now moves P3f0 by 0.13 dB.
+   coupling capacitors passed only 65% of C3 to the bases. The tail became four nx = 10 sinks at
+   11 mA, mirrored 1:20 from a compensated reference, with the bases on a divider of about
+   1.15 kohm and 123 fF of coupling. The beta sensitivity had come from the 2.2 kohm, not from
+   the resistor, and the tail is a resistor again (Design review, case 41).
+
+Tail drift of a resistor under a fixed divider
+   A plain resistor tail under bases held by a divider from VDD carries the divider's voltage less
+   one VBE, which was about 0.30 V at slow and 0.58 V at fast, so the tail current moved by almost
+   a factor of two over the corners. The tail is now a 32 ohm rppd whose base bias is a diode
+   connected nx=4 replica with its own emitter resistor, fed 0.5 mA from the block's PMOS mirror of
+   IBO. The tail voltage follows the replica's emitter (0.31, 0.30 and 0.30 V at tt, slow and fast)
+   and the driven tail carries 9.5, 8.4 and 10.1 mA.
+
+Base current on a plain diode replica
+   With the replica diode connected directly, the pair's base current through the two base
+   resistors took 4.2% of the tail when beta halved. A 21 kohm rhigh between the replica's
+   collector and its base lifts the bias line by about half of that drop, and half beta now takes
+   1.6% of the tail and 0.29 dB of P3f0 at tt, of which the output block's gain accounts for
+   0.06 dB (tone runs at tt with the kit's vbic_ibei doubled).
+
+PMOS mirror starved at slow
+   The replica's base line sits one VBE and 0.4 V above VSS, which leaves the 1:5.5 PMOS mirror
+   only 0.19 V at slow, so it gives 0.445 mA rather than 0.5 mA and the slow tail is 11% under tt.
+   A PMOS twice as wide gained only 2.5%. The nx=4 replica runs at a quarter of the pair's current
+   density and lowers the line by about 35 mV. P3f0 at slow stays within 0.1 dB of the sink tail.
+
+Output tank detuned by the drawing
+   The first output tracks, 5 um wide with a 1 um gap, coupled OUTP to OUTN by 10.5 fF, and a
+   Metal4 tail strap over the crossover gave OUTP 7.2 fF to the tail against 2.6 fF for OUTN.
+   Tracks of 3.5 um doubled in Metal3 with a 2 um gap and a Metal5 tail strap cut both, but the
+   drawn block still adds about 19 fF to each output against the 5 fF wire load of the schematic,
+   and P3f0 fell by 0.55 dB at tt and 0.84 dB at slow with the extracted block alone. The macro was
+   re-centred with all four blocks drawn (doc/attempts/p3f0_band.rst).
 
 A pmos mirror in triode at slow
    The first 0.55 mA reference of the output block used a 10/1 um hv PMOS, whose threshold near
@@ -366,6 +417,15 @@ A capacitor size moved the detector's wiring
    another net's riser, and the top-plate strap became narrower than TopMetal1 allows. The
    capacitor was moved so that its strap and pin land where they did before, and the script's own
    spacing check and the kit's DRC were clean again.
+
+Shorts that the script's spacing check could not see
+   The output block's first drawing shorted TAIL to VSS through a capacitor's via riser and the
+   replica's bias line to VSS through a capacitor via stack under a trunk. The script's own spacing
+   check reads only the wires it draws, not the kit cells' via stacks, and LVS found both.
+
+Straps of a narrow hv NMOS overlapped
+   The output block's inverter NMOS was 0.5 um wide, and at that width the source and drain straps
+   that the drawing lays over the fingers overlap. It is now 1 um wide, like the PMOS beside it.
 
 Extraction merges matched units
    The quad's devices are drawn as two units each, in common centroid, but the extraction merges

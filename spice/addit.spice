@@ -54,12 +54,13 @@ xctrapout trapout OUTN cap_cmim w=3.2u l=3.2u
 xltrapb BP trapb addit_inductor l=2n fq=25e9
 xctrapb trapb BN cap_cmim w=3.63u l=3.63u
 
-* 3f0 tanks, tuned a few percent above 37.5 GHz at tt because the slow corner's upper band edge is
-* the hardest case for output power
+* 3f0 tanks, centred so that slow at 13.3 GHz and fast at 11.7 GHz, the two weakest band points,
+* read the same output power
+* lout is 5% below its value before the output block was drawn, whose tracks add about 20 fF a side
 xlmidp VDD C3P addit_inductor l=0.201n fq=37.5e9
 xlmidn VDD C3N addit_inductor l=0.201n fq=37.5e9
-xloutp VDD OUTP addit_inductor l=0.105n fq=37.5e9
-xloutn VDD OUTN addit_inductor l=0.105n fq=37.5e9
+xloutp VDD OUTP addit_inductor l=0.100n fq=37.5e9
+xloutn VDD OUTN addit_inductor l=0.100n fq=37.5e9
 
 * wire loads between blocks
 xwd1p D1P VSS cparasitic c=10f
