@@ -383,11 +383,14 @@ detector testbenches on commit 19c3461 unless another run is named.
      - hrr_input_range; the core testbench's vos_mv against core_null_mv; detector_settle
    * - 37
      - The core testbench, the model's band fit, detector runs over a wider drive and the model
-       fault's rerun would take ``make check`` to about 200 CPU-minutes.
+       fault's rerun would take ``make check`` to about 200 CPU-minutes, and an output block
+       testbench that runs the whole macro at each band point would add 24 more.
      - high
      - The tone testbench records 14 ns instead of 20 ns, now that Vos settles in a few
        nanoseconds. Every drift row still holds (0.20 dB at most, at slow, against 0.3 dB), and
-       HRR and P3f0 read within 0.13 dB of the 20 ns record at every corner and drive.
+       HRR and P3f0 read within 0.13 dB of the 20 ns record at every corner and drive. The output
+       block testbench runs at 12.5 GHz alone, with the input block undriven and D1 fed by a
+       current across the f0 network, so one run takes 1.4 to 2 CPU-minutes.
      - the closing notes' CPU times; tone_settled, tone_range_settled, tone_mismatch_settled
    * - 39
      - The draft quoted sample 4 for the mismatch run, while the failing sample was 11, whose 2f0
@@ -397,3 +400,82 @@ detector testbenches on commit 19c3461 unless another run is named.
        the row's 16 seeds the worst sample reads 35.7 dB, and over 48 seeds 34.2 dB, with the 32
        seeds beyond the row never tuned on (doc/attempts/hrr_mismatch.rst).
      - hrr_mismatch; the 48-sample run
+   * - 40
+     - Extracting the core cost up to 4.6 dB of P3f0 before retuning, and drawing the input and
+       output blocks after the margins were spent could take them back.
+     - low
+     - Estimated from the placement before drawing: a few fF at D1 (the pair's collector straps),
+       about 5 fF at C3 (the coupling capacitors' straps) and up to 20 fF at each output, where the
+       tracks must be wide. The extraction gave 4.7 fF at D1, 5.4 fF at C3 and 19 fF at each
+       output, of which 6.8 fF is across the pair. With all four blocks extracted the weakest band
+       points were slow at 13.3 GHz (-4.45 dBm) and fast at 11.7 GHz (-4.30 dBm), and LOUT was cut
+       from 0.105 to 0.100 nH to balance them (doc/attempts/p3f0_band.rst, attempt 5).
+     - p3f0, p3f0_band, hrr on the four extracted blocks
+
+Review of the work with every row met
+-------------------------------------
+
+The work on commit 556e3e3 was read from a clean-clone ``make check`` (every row met), its tone
+records and the block netlists, against the specification's description of the blocks. The cases
+below held for that commit. Their fixes are those of commits 305c519 to the commit of this table,
+and the figures are ``signoff sim`` runs on the working trees named in each row, at 0 dBm and
+12.5 GHz unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The specification describes the output block as a pair with a resistor-defined tail, and
+       the design's tail was four nx=10 HBT sinks mirrored from a PMOS-boosted reference. The
+       beta sensitivity that led there came from bases on 2.2 kohm from IBO, and a plain resistor
+       under a fixed divider drifts with VBE (about 0.30 V across it at slow against 0.58 V at
+       fast).
+     - high
+     - A 32 ohm rppd tail whose bases are fed through 1.65 um rppd from a diode connected nx=4
+       replica with its own emitter resistor, at 0.5 mA from the block's PMOS mirror of IBO, with
+       21 kohm in the replica's base for the pair's base current. The pair's collectors carry
+       8.9, 8.0 and 9.5 mA quiet and 9.5, 8.4 and 10.1 mA driven (tt, slow, fast) and the tail
+       node sits at 0.30 to 0.31 V at every corner. Half beta moves P3f0 by 0.29 dB at tt. The
+       output swing at fast is 0.40 V differential and the pair's VCE peaks at 1.44 V.
+     - output_gain and output_block's tail currents; tone's vce_peak_output_v; the half-beta run
+       (a corner with the kit's vbic_ibei doubled, outside CI)
+   * - 42
+     - The 2f0 trap's 2 nH inductor sat inside addit_output, while inductors are lumped models
+       kept outside the drawn cells.
+     - medium
+     - The whole series trap (2 nH with its loss and the 3.63 um MIM) moved into addit_network,
+       with BP and BN as ports of addit_output. The tone testbench read the same HRR and P3f0 to
+       four digits before and after (42.502 dB, -1.2702 dBm at tt on commit 305c519).
+     - the output block's LVS against its schematic in signoff/addit_output.toml
+   * - 43
+     - core_f0_floor read 35.74 dB at tt against 35 dB, because the junction neutralizers were
+       sized for 400 fF of coupling and 0.75 V of drive, and the design had 300 fF and 0.93 V.
+     - medium
+     - Neutralizers of Nx=3 rather than 4, and the core redrawn. The floor reads 42.8, 45.5 and
+       45.9 dB (tt, slow, fast). Nx=2 would read 53.7 dB at tt but gives up 3.1 dB of the macro's
+       HRR, because the excess junction also takes 5f0 off C3 (Design failures).
+     - core_f0_floor in signoff/addit_core.toml
+   * - 44
+     - Found while drawing. The output tracks must carry about 5 mA a side and lie side by side
+       to the pair, and the first drawing coupled OUTP to OUTN by 10.5 fF and gave OUTP 7.2 fF to
+       the tail against 2.6 fF for OUTN.
+     - medium
+     - Tracks of 3.5 um doubled in Metal3 with a 2 um gap, the tail strap in Metal5 over them.
+       The drawn block adds 19.1 and 19.0 fF to OUTP and OUTN, 6.8 fF of it across, and LOUT was
+       retuned (case 40).
+     - output_gain; p3f0_band
+   * - 45
+     - Found while drawing. The drawn input tail carries 46.6 fF against the 5 fF wire load of
+       the schematic, because the six sinks, their resistors and the reference sit in one array
+       around it.
+     - low
+     - Not changed. With the drawn input block alone A moved from 0.908 to 0.924 V and HRR and
+       P3f0 read within 0.1 dB of the schematic, and common mode at D1 stays 58.4 dB or more
+       below A at every corner.
+     - input_d1_common_mode in signoff/addit_input.toml

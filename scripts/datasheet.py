@@ -620,7 +620,10 @@ def build(run_folder, sweep_folder, out):
     text += paragraph(
         "In each plot the lines are the model and the markers the extracted transistors, in the colour of",
         "their corner. Where the two are compared, the model is read between its steps by linear",
-        "interpolation.")
+        "interpolation. The model's tanks and drive network are fitted at 12.5 GHz alone, so its band",
+        "curves away from 12.5 GHz are the fitted tanks' own and the transistor markers are the reference",
+        f"there. The model sweep was made on commit {model_run['commit']}, and the markers come from the",
+        "sign-off run named above.")
     if model_run["failures"]:
         text += paragraph("The model sweep reported these failures:")
         text += [f"- {escape(failure)}" for failure in model_run["failures"]] + [""]

@@ -3,7 +3,8 @@ Output power at the upper band edge at slow
 
 The row p3f0_band holds the 3f0 output at 11.7 and 13.3 GHz to -6 dBm at every corner, on the
 extracted core. It was missed at slow and 13.3 GHz through attempt 3 and is met after attempt 4,
-which follows the ledger below, with -4.2 dBm or more at every corner and band edge. Its tanks tune low there, because
+which follows the ledger below, with -4.2 dBm or more at every corner and band edge. Attempt 5
+re-centres the tanks for the fully drawn macro. Its tanks tune low there, because
 the wcs capacitors and HBT junctions are larger while the lumped inductors do not move, and the
 drive at D1 falls with the f0 tank. Attempts 2 and 3 were measured by ``signoff sim`` runs of the
 tone bench at 0 dBm, read over the last 16 periods of a settled record, on working trees that
@@ -48,6 +49,19 @@ is that of the README's results table.
      - -3.22 dBm (``signoff sim`` of the tone testbench on commit 19c3461, 20 ns record)
      - Met. The weakest band point is now fast at 11.7 GHz, -4.17 dBm, and every corner and band
        edge reads -4.2 dBm or more.
+   * - 5
+     - The input and output blocks drawn, so that every block is simulated from its extraction,
+       with the output block's resistor tail and the core's Nx=3 neutralizers. The drawn output
+       block adds about 19 fF to each output (6.8 fF across) and 5.4 fF to each C3 net. LOUT was
+       then cut from 0.105 to 0.100 nH, as the ledger's LOUT step predicts, to balance the two
+       weak band points.
+     - -4.45 dBm with the tanks of attempt 4 (fast at 11.7 GHz -4.30 dBm), -4.32 dBm with LOUT
+       0.100 nH (fast at 11.7 GHz -4.38 dBm); ``signoff sim`` of the tone testbench at every corner
+       and band point on the working tree of commit 8c26def and on a copy of it with the new LOUT,
+       which became commit daae4c5
+     - Met. The drawing moved every 3f0 tank down by 3 to 6%, which cost the upper band edge at
+       slow and helped the lower one at fast, so the two weak points came within 0.15 dB of each
+       other before the retune.
 
 Ledger of dB per mW
 -------------------

@@ -6,9 +6,9 @@ whose f0 tank restores a clean sinusoid of about 0.9 V peak differential at D1. 
 drives a core of four npn13G2 pairs shaped to a third-order trans-characteristic (the cubic core
 of the paper on the E-band sextupler, Section IV), so that the core ideally makes only the third
 harmonic. An envelope detector sets the offset Vos between the two core pairs from the measured
-drive amplitude, which keeps f0 suppressed across input power. An output pair on an 11 mA
-current-sink tail, with a 2f0 trap across its bases and a 3f0 tank, delivers 37.5 GHz into 100 ohm
-differential. EN low puts the macro to sleep, and the
+drive amplitude, which keeps f0 suppressed across input power. An output pair on a
+resistor-defined tail of about 9.5 mA, biased by a replica, with a 2f0 trap across its bases and a
+3f0 tank, delivers 37.5 GHz into 100 ohm differential. EN low puts the macro to sleep, and the
 bias reference current comes from the user.
 
 ```
@@ -85,8 +85,9 @@ Two commands set up and check everything, from a clone with the tools below on t
 | `make sim CORNER=slow` | runs the whole tripler at transistor level in ngspice at one corner (tt, slow or fast; default tt) and prints one line, such as `HRR 42.5 dB (extracted) P3f0 -1.3 dBm` |
 | `make check` | runs the unit tests of the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending; it fails when a run ends in SIGNOFF FAIL or SIGNOFF ERROR |
 
-Other targets: `make wake` prints the wake-up settling time at a corner, `make layout` draws
-addit_core and addit_detector with their gdstk scripts into build/layout and extracts both,
+Other targets: `make wake` prints the wake-up settling time at a corner, `make layout` draws the
+four blocks with their gdstk scripts into build/layout and extracts each, `make pictures` redraws
+their pictures in doc/,
 `make model` compiles the Verilog-A model of the four blocks into build/, `make model-sweep` fits
 the model at every corner and sweeps it over input power (-10 to +8 dBm) and frequency (11 to
 14 GHz) with a wake-up, beside transistor points (build/model-sweep, doc/model-sweep.rst),
@@ -127,24 +128,41 @@ item stands in signoff/pending with its reason.
 
 ## Layout
 
-The drawn core is addit_core and addit_detector, each drawn by one gdstk script in layout/ from the
-kit's npn13G2, MOS, resistor and MIM cells. The tripler quad is a common-centroid row with the
-junction neutralizers at its ends, and the detector's followers and replica are interleaved in one
-row. Both cells pass the kit's DRC and LVS in their own configurations, signoff/addit_core.toml
-and signoff/addit_detector.toml, and every bench of signoff/addit.toml simulates their extraction.
+Every block is drawn, each by one short gdstk script in layout/ that places the kit's npn13G2, MOS,
+resistor and MIM cells and wires them. The scripts share their drawing primitives (rectangles, via
+arrays, pins, taps and the kit's PCell calls) in layout/primitives.py. The input pair is drawn as
+mirror images about the block's axis, with its six tail sinks in one array around the reference.
+The tripler quad is a common-centroid row with the junction neutralizers at its ends, and the
+detector's followers and replica are interleaved in one row. The output pair's four units sit in
+common centroid above the tail resistor, which lies on the axis. Each cell passes the kit's DRC and
+LVS in its own configuration (signoff/addit_input.toml, addit_core.toml, addit_detector.toml and
+addit_output.toml), and every bench of signoff/addit.toml simulates the four extractions, with only
+the lumped inductors, traps and wire loads between the blocks from the schematic.
 
+| Cell | Size (um) |
+|---|---|
+| addit_input | 100.2 x 66.0 |
+| addit_core | 89.2 x 88.9 |
+| addit_detector | 87.6 x 115.6 |
+| addit_output | 56.9 x 104.4 |
+
+![addit_input](doc/addit_input_layout.png)
 ![addit_core](doc/addit_core_layout.png)
 ![addit_detector](doc/addit_detector_layout.png)
+![addit_output](doc/addit_output_layout.png)
 
 ## Pending
 
-The whole tripler works at transistor level at every corner, with the drawn core and detector
+The whole tripler works at transistor level at every corner with all four blocks drawn and
 extracted, and every binding row of the specification is met there, the mismatch run included.
 signoff/pending lists what is still open, and CI prints it after every run. The attempts on the
 rows that were missed are recorded in doc/attempts/. The detector's Vos stays within 6 mV of the
 core's own f0 null from -5 to +5 dBm at every corner (``signoff sim`` of the core testbench on
 commit 19c3461), short of the 3 mV that the design aims at (Design failures, detector gain fell
-with temperature).
+with temperature). The crossings of doc/crossings.rst were run on an earlier design, before the
+input and output blocks were drawn, and have not been run again. The model's tanks and drive are
+still fitted at 12.5 GHz alone, so its band curves in the datasheet are not yet held to the
+transistors at the band edges.
 
 ## Documents
 
