@@ -66,7 +66,7 @@ Output pair (addit_output_va)
 
    tau_out dv_B/dt = v(C3P, C3N) - v_B,   i(OUTP) - i(OUTN) = b · I_out · tanh(v_B / V_out),
 
-   with a DC current of 11 mA split between the sides and C_out to VSS on each side. The 3f0 swing
+   with a DC current of 9.5 mA split between the sides and C_out to VSS on each side. The 3f0 swing
    at C3 drives the pair well into limiting, so the pair compresses the small f0 and 5f0 lines
    that ride on it and turns part of each into the other through the 6f0 ripple of its gain. The
    pole lowers 5f0 against f0 at the bases. Together they set the f0 and 5f0 lines at the load,

@@ -37,7 +37,7 @@ START = {
     "core": {"nu": 1.3, "mu": 2.9, "third_at_fit": 1.4e-3, "fifth_at_fit": 0.22e-3, "c_feed": 1.4e-15,
              "c_c3": 71e-15, "i_tail": 6.3e-3},
     "detector": {"i_rest": 3e-3},
-    "output": {"i_limit": 14e-3, "v_limit": 0.21, "tau_in": 4e-12, "i_bias": 11e-3, "c_out": 80e-15},
+    "output": {"i_limit": 14e-3, "v_limit": 0.21, "tau_in": 4e-12, "i_bias": 9.5e-3, "c_out": 80e-15},
 }
 
 
