@@ -1,8 +1,6 @@
-import math
-
 import gdstk
 
-from primitives import Drawing as Primitives, devices, main, snap
+from primitives import M1, M2, M3, M4, SPACE, TERMINALS, Device, WiredDrawing as Drawing, device_calls, devices, main, snap
 
 CELL = "addit_detector"
 
@@ -111,162 +109,25 @@ NETS = {
     "xcf2": ("VB2", "VSS"),
     "xcf1": ("VB1", "VSS"),
 }
-TERMINALS = {"pmos": "dgs", "nmos": "dgs", "npn": "cbe", "rppd": "ab", "rhigh": "ab", "cmim": "tb"}
 
 PORTS = "VDD VSS D1P D1N IREF EN ENB VB1 VB2 IBIN IBC IBO".split()
 PROBES = "basep basen baser holdp holdn repemit detcol repcol pgate enable".split()
 
-M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
-VIA = {M1: (19, 0), M2: (29, 0), M3: (49, 0), M4: (66, 0)}
-ABOVE = {M1: M2, M2: M3, M3: M4, M4: M5}
-ACTIV, GATPOLY, CONT, PSD, NWELL, TGO, TOPVIA1 = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0), (125, 0)
 WIRE = 0.3
-SPACE = {M2: 0.22, M3: 0.22, M4: 0.22}
-BUILDER = {"pmos": "mos", "nmos": "mos", "npn": "npn", "rppd": "res", "rhigh": "res", "cmim": "cmim"}
 
 
 # kit device cells
 
 def make_cells(scratch):
-    calls = {}
-    for name, size in SIZES.items():
-        kind = size[0]
-        if kind == "npn" and size[1] == 1:
-            calls["detector_npn1"] = ("npn13G2_fixed", {})
-        elif kind in ("pmos", "nmos"):
-            calls[name + "_dev"] = (kind + "HV", {"w": f"{size[1]}u", "l": f"{size[2]}u", "ng": str(size[3])})
-        elif kind == "npn":
-            calls[name + "_dev"] = ("npn13G2", {"Nx": size[1]})
-        elif kind == "cmim":
-            calls[name + "_dev"] = ("cmim", {"w": f"{size[1]}u", "l": f"{size[1]}u"})
-        else:
-            calls[name + "_dev"] = (kind, {"w": f"{size[1]}u", "l": f"{size[2]}u", "b": "0"})
-    return devices(calls, scratch)
+    return devices(device_calls(SIZES, "detector_npn1"), scratch)
 
 
 # placed devices
 
-class Device:
-    def __init__(self, name, x, y, mode="R0"):
-        self.name, self.x, self.y, self.mode = name, x, y, mode
-        self.size = SIZES[name]
-        self.kind = self.size[0]
-        self.extras = []
-        self.pins = {}
-        getattr(self, "build_" + BUILDER[self.kind])()
-
-    def at(self, x, y):
-        if self.mode == "T":
-            return self.x + y, self.y + x
-        if self.mode == "MX":
-            return self.x + x, self.y - y
-        return self.x + x, self.y + y
-
-    def reference(self, cells):
-        cell = cells["detector_npn1" if self.size[:2] == ("npn", 1) else self.name + "_dev"]
-        if self.mode == "T":
-            return gdstk.Reference(cell, (self.x, self.y), rotation=math.pi / 2, x_reflection=True)
-        if self.mode == "MX":
-            return gdstk.Reference(cell, (self.x, self.y), x_reflection=True)
-        return gdstk.Reference(cell, (self.x, self.y))
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.extras.append((layer, x0, y0, x1, y1))
-
-    def pin(self, terminal, layer, x0, y0, x1, y1):
-        self.pins[terminal] = (layer, x0, y0, x1, y1)
-
-    def point(self, terminal, t=0.5):
-        layer, x0, y0, x1, y1 = self.pins[terminal]
-        margin = 0.2
-        if max(x1 - x0, y1 - y0) < 2 * margin:
-            x, y = (x0 + x1) / 2, (y0 + y1) / 2
-        elif x1 - x0 >= y1 - y0:
-            x = x0 + margin + t * max(x1 - x0 - 2 * margin, 0)
-            y = (y0 + y1) / 2
-        else:
-            x = (x0 + x1) / 2
-            y = y0 + margin + t * max(y1 - y0 - 2 * margin, 0)
-        gx, gy = self.at(x, y)
-        return layer, snap(gx), snap(gy)
-
-    def shapes(self):
-        for layer, x0, y0, x1, y1 in self.extras:
-            ax, ay = self.at(x0, y0)
-            bx, by = self.at(x1, y1)
-            yield layer, min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
-
-    def pin_shapes(self):
-        for terminal, (layer, x0, y0, x1, y1) in self.pins.items():
-            ax, ay = self.at(x0, y0)
-            bx, by = self.at(x1, y1)
-            yield terminal, layer, min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
-
-    # hv mos: fingers along y, gates joined by a contacted poly bar above the active
-    def build_mos(self):
-        _, w, l, ng = self.size
-        pitch = l + 0.38
-        top = w / ng
-        width = ng * pitch + 0.30
-        gates = [0.34 + j * pitch for j in range(ng)]
-        strips = [0.15 + i * pitch for i in range(ng + 1)]
-        for g in gates:
-            self.box(GATPOLY, g, top, g + l, top + 0.50)
-            self.box(CONT, g + l / 2 - 0.08, top + 0.27, g + l / 2 + 0.08, top + 0.43)
-        self.box(GATPOLY, gates[0], top + 0.20, gates[-1] + l, top + 0.50)
-        bar0 = min(gates[0] + l / 2 - 0.13, (gates[0] + gates[-1] + l) / 2 - 0.30)
-        bar1 = max(gates[-1] + l / 2 + 0.13, (gates[0] + gates[-1] + l) / 2 + 0.30)
-        self.box(M1, bar0, top + 0.22, bar1, top + 0.48)
-        self.pin("g", M1, bar0, top + 0.22, bar1, top + 0.48)
-        # p+ poly under the gate contacts too
-        if self.kind == "pmos":
-            self.box(PSD, -0.18, top, width + 0.18, top + 0.60)
-        for terminal, chosen, yc in (("s", strips[0::2], top - 0.30), ("d", strips[1::2], 0.30)):
-            for x in chosen:
-                self.box(M1, x - 0.105, yc - 0.145, x + 0.105, yc + 0.145)
-                self.box(VIA[M1], x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
-            x0, x1 = chosen[0] - 0.155, chosen[-1] + 0.155
-            if x1 - x0 < 0.6:
-                x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
-            # upright devices get longer straps, so that source, gate and drain leave on separate columns
-            if self.mode != "T":
-                x0, x1 = (x0 - 0.8, x1) if terminal == "s" else (x0, x1 + 0.8)
-            self.box(M2, x0, yc - 0.145, x1, yc + 0.145)
-            self.pin(terminal, M2, x0, yc - 0.145, x1, yc + 0.145)
-
-    # npn: collector and base brought out on Metal1 stubs above and below the device
-    def build_npn(self):
-        nx = self.size[1]
-        span = 1.85 * (nx - 1)
-        self.pin("c", M1, -0.6, 4.05, -0.6, 4.05)
-        self.box(M1, -0.75, 1.10, -0.45, 4.25)
-        self.pin("b", M1, 0.6 + span, -3.75, 0.6 + span, -3.75)
-        self.box(M1, 0.45 + span, -3.95, 0.75 + span, -1.10)
-        self.pin("e", M2, -0.5, 0, span + 0.5, 0)
-
-    def build_res(self):
-        _, w, l = self.size
-        self.pin("a", M1, w / 2, -0.28, w / 2, -0.28)
-        self.pin("b", M1, w / 2, l + 0.28, w / 2, l + 0.28)
-
-    # mim: top plate strapped up to a stack above, bottom plate extended down to a stack below
-    def build_cmim(self):
-        w = self.size[1]
-        shift = CAP_SHIFT.get(self.name, -w / 4)
-        xt, xb = snap(w / 2 + shift), snap(w / 2 - shift)
-        yt, yb = w + 1.25, -1.5
-        self.box(TM1, xt - 0.82, w - 1.0, xt + 0.82, yt + 0.63)
-        self.box(TOPVIA1, xt - 0.21, yt - 0.21, xt + 0.21, yt + 0.21)
-        self.box(M5, xt - 0.35, yt - 0.35, xt + 0.35, yt + 0.35)
-        self.box(M5, xb - 0.35, yb - 0.35, xb + 0.35, -0.5)
-        for x, y in ((xt, yt), (xb, yb)):
-            for layer in (M3, M4):
-                self.box(layer, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
-                for dx in (-0.205, 0.205):
-                    for dy in (-0.205, 0.205):
-                        self.box(VIA[layer], x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
-        self.pin("t", M3, xt, yt, xt, yt)
-        self.pin("b", M3, xb, yb, xb, yb)
+def place(name, x, y, mode="R0"):
+    size = SIZES[name]
+    return Device(name, size, x, y, mode, cell="detector_npn1" if size[:2] == ("npn", 1) else None,
+                  shift=CAP_SHIFT.get(name))
 
 
 # floorplan: pmos rows at the bottom, nmos rows, resistors, followers, capacitors on top
@@ -330,43 +191,6 @@ PTAP = (-0.5, 33.0)
 NTAPS = [(-22.5, -2.1), (0.6, -2.1), (22.0, -2.1)]
 
 
-class Drawing(Primitives):
-    def __init__(self, cell):
-        super().__init__(cell)
-        self.wires = []
-
-    def rect(self, layer, x0, y0, x1, y1, net=None):
-        super().rect(layer, x0, y0, x1, y1)
-        if net is not None and layer in SPACE:
-            self.wires.append((layer, x0, y0, x1, y1, net))
-
-    def via(self, lower, x, y, net):
-        self.rect(VIA[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        if lower != M1:
-            self.rect(lower, x - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
-        self.rect(ABOVE[lower], x - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
-
-    # spacing between nets on metal2 to metal4
-    def check(self):
-        problems = []
-        wires = sorted(self.wires, key=lambda wire: wire[1])
-        for i, (layer, x0, y0, x1, y1, net) in enumerate(wires):
-            gap = SPACE[layer]
-            for other in wires[i + 1:]:
-                if other[1] >= x1 + gap:
-                    break
-                if other[0] != layer:
-                    continue
-                dx = max(other[1] - x1, x0 - other[3], 0)
-                dy = max(other[2] - y1, y0 - other[4], 0)
-                if other[5] == net and dx == 0 and dy == 0:
-                    continue
-                if dx * dx + dy * dy < gap * gap - 1e-6:
-                    problems.append(f"{layer} {net} ({x0:.2f},{y0:.2f},{x1:.2f},{y1:.2f}) near {other[5]} "
-                                    f"({other[1]:.2f},{other[2]:.2f},{other[3]:.2f},{other[4]:.2f})")
-        return problems
-
-
 def connect(drawing, devices):
     columns = {}
     extra_pins = {"VSS": [(M1, PTAP[0] + 0.5, PTAP[1] + 0.5)], "VDD": [(M1, x + 0.5, y + 0.5) for x, y in NTAPS]}
@@ -413,7 +237,7 @@ def build(scratch):
     top = gdstk.Cell(CELL)
     drawing = Drawing(top)
 
-    devices = {name: Device(name, x, y, mode) for name, x, y, mode in PLACE}
+    devices = {name: place(name, x, y, mode) for name, x, y, mode in PLACE}
     for device in devices.values():
         top.add(device.reference(cells))
         for layer, x0, y0, x1, y1 in device.shapes():
@@ -426,11 +250,11 @@ def build(scratch):
     # wells and thick oxide
     for kind in ("pmos", "nmos"):
         corners = [device.at(*corner) for device in devices.values() if device.kind == kind
-                   for corner in cells[device.name + "_dev"].bounding_box()]
+                   for corner in cells[device.cell].bounding_box()]
         xs, ys = [x for x, _ in corners], [y for _, y in corners]
-        drawing.rect(TGO, min(xs), min(ys), max(xs), max(ys))
+        drawing.rect("ThickGateOx", min(xs), min(ys), max(xs), max(ys))
         if kind == "pmos":
-            drawing.rect(NWELL, min(xs), min(y for _, y in NTAPS) - 0.24, max(xs), max(ys))
+            drawing.rect("NWell", min(xs), min(y for _, y in NTAPS) - 0.24, max(xs), max(ys))
     drawing.tap(*PTAP)
     for x, y in NTAPS:
         drawing.tap(x, y, well=True)
