@@ -492,6 +492,16 @@ Output pair too linear for the current-sink tail
    tanh of its base voltage behind one pole, fitted to the gains at 3f0, f0 and 5f0 together from a
    Jacobian probed at the first run; fitted one at a time the three knobs oscillated.
 
+Output stage of the fit stopped after the neutralizer change
+   With the core's neutralizers cut to Nx=3 the f0 at C3 halved while its 5f0 stayed, so more of
+   the f0 at the load came from the output pair's mixing of 5f0, whose phase the model does not
+   hold. The transistors' pair then passed f0 13 dB below its input against the model's 10 dB at
+   best, the output stage of the fit stopped at a residual of 24 at tt, and the model read HRR to
+   f0 3.8 dB from the transistors. C_C3 was moved from 71 to 64 fF, which turns the model's 3f0
+   phase at C3, and C_out from 80 to 97 fF for the drawn output block. The fit then converged with
+   a residual of 0.58 and the agreement is 0.58 dB at tt (hand runs of the model testbench at tt on
+   copies of commit 4fbd96e).
+
 Drive tolerance too loose for f0
    At 1% on the drive the fit left A 0.8% high at tt, which put Vos 1.7 mV high and f0 at the load
    2.2 dB off. The drive is now fitted to 0.2%.

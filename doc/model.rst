@@ -187,17 +187,20 @@ f0 at the load by 1 to 2 dB this close to the null. The gains of the output pair
 the lines at the load to the lines at C3 in the core testbench's run at the detector's own Vos, at
 f0, 3f0 and 5f0.
 
-C_C3 (71 fF) and C_out (80 fF) are not fitted. With the network's 201 pH and 105 pH they put the
-model's 3f0 tanks at about 40.5 GHz at C3 and 39 GHz at the output. The phases at C3 and at the
-output are not held, because the transistors' core and output pair add a delay that a capacitance
-would only mistune. The phase of the f0 and 5f0 lines at C3 against 3f0 (the angle of the
-product of the f0 and 5f0 phasors over the square of the 3f0 phasor) sets whether the output
-pair's mixing adds to each line or takes from it, and the model's sits 110 to 130 degrees from the
-transistors' at every corner. V_out and tau_out take up that difference at 0 dBm, so they are
-fitted values rather than readings of the circuit. For the same reason the output stage of the fit
-depends on the tuning at C3. With C_C3 of 77 fF, which puts that tank at 39 GHz, it did not
-converge within ten runs at tt and slow and left residuals of 7.4 and 14.9 (hand runs of the fit
-on the transistor runs of the model testbench on commit 19c3461).
+C_C3 (64 fF) and C_out (97 fF) are not fitted. C_out follows the drawn output block, whose tracks
+add about 19 fF to each output against the 5 fF wire load of its schematic, while LOUT fell from
+105 to 100 pH. The phases at C3 and at the output are not held, because the transistors' core and
+output pair add a delay that a capacitance would only mistune. The phase of the f0 and 5f0 lines
+at C3 against 3f0 (the angle of the product of the f0 and 5f0 phasors over the square of the 3f0
+phasor) sets whether the output pair's mixing adds to each line or takes from it, and the model's
+sits 110 to 130 degrees from the transistors' at every corner. V_out and tau_out take up that
+difference at 0 dBm, so they are fitted values rather than readings of the circuit. For the same
+reason the output stage of the fit depends on the tuning at C3, and C_C3 is set where that stage
+converges. Once the core's neutralizers were cut to Nx=3, the f0 at C3 halved while 5f0 did not,
+and with 71 fF the output stage stopped at a residual of 24 at tt, because V_out and tau_out could
+not bring the pair's f0 gain below -10 dB against the transistors' -13 dB. With 60, 64 and 67 fF it
+left residuals of 0.71, 0.58 and 8.0 (hand runs of the model testbench at tt on copies of commit
+4fbd96e).
 
 The fitted cards are written beside each run as addit_model_params.spice, with fit.json holding the
 transistors' figures, the model's figures at the end of the fit and the residual.

@@ -8,7 +8,7 @@ module addit_output_va(vdd, vss, c3p, c3n, outp, outn, ibo, enb);
     electrical base;
 
     parameter real i_bias = 9.5e-3 from [0:inf);
-    parameter real c_out = 80e-15 from [0:inf);
+    parameter real c_out = 97e-15 from [0:inf);
 
     // fitted
     parameter real i_limit = 17e-3 from (0:inf);
