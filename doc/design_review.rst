@@ -189,9 +189,11 @@ results table is named.
      - A fault patched into the schematic of a drawn block moves no figure, because the benches
        simulate its extraction.
      - high
-     - The circuit fault is planted in addit_input, which stays a schematic, the model fault in
-       addit_output, whose schematic the model testbench fits the output pair from, and the
-       layout fault patches the core's layout script and rebuilds it with make layout.
+     - With every block drawn, each circuit fault patches the block's schematic and its layout
+       script alike and is rebuilt with make layout, so that LVS matches and the extraction carries
+       the slip: a series termination leg ten times too long in addit_input (caught by p3f0) and a
+       tail resistor ten times too long in addit_output (caught by the model's output row). The
+       layout fault patches the core's layout script alone and is caught by LVS.
      - the faults check of signoff/addit.toml and signoff/addit_core.toml
    * - 19
      - 37 tone runs of a settled record, the model bench, faults and the drawn blocks add up to
@@ -200,7 +202,7 @@ results table is named.
      - The Vos tail is gone, tone integrates with the trapezoidal rule, which stays within 0.1 dB
        of gear at 0.25 ps at every corner, and then at 0.75 ps, 0.05 to 0.17 dB under 0.5 ps
        (Design failures). The core and input testbenches set that method after every reset,
-       quiet is one run a corner, the faults aim at pd, LVS and the model's output row at tt
+       quiet is one run a corner, the faults aim at p3f0, LVS and the model's output row at tt
        alone, and the model testbench takes the transistors' tone from the core testbench's run
        at the macro's own Vos.
      - the closing notes give CPU time per bench

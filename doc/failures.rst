@@ -408,6 +408,16 @@ Input testbench record too short for the larger drive
    change is 0.04 dB.
 
 
+Circuit faults on the schematics of drawn blocks
+   The planted faults of the input and output blocks patched their schematics alone. Once the two
+   blocks were drawn, every bench of the macro simulates their extraction, so a patched schematic
+   would change nothing that runs, and the fault could not be caught. Each circuit fault now patches
+   the schematic and the layout script alike and is rebuilt with ``make layout``, so that LVS still
+   matches and the extraction carries the slip. The input fault became a series termination leg
+   drawn ten times too long, caught by p3f0, because a leg returned to VDD, as before, would need
+   new wiring in the drawing.
+
+
 Layout
 ------
 

@@ -255,7 +255,8 @@ def build(scratch):
         draw.rect(layer, *tail_pad, "TAIL")
     for via in ("Via1", "Via2", "Via3"):
         draw.vias(via, *tail_pad)
-    vss_pad = (-10.0, resistor_y + 2.33, 10.0, resistor_y + 3.6)
+    length = SIZES["xrt"][2]
+    vss_pad = (-10.0, resistor_y + length + 0.13, 10.0, resistor_y + length + 1.4)
     draw.rect(M1, *vss_pad)
     vss_points.append((M1, 0.0, snap(vss_pad[3] - 0.3)))
 
