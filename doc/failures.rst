@@ -503,14 +503,14 @@ Output pair too linear for the current-sink tail
    Jacobian probed at the first run; fitted one at a time the three knobs oscillated.
 
 Output stage of the fit stopped after the neutralizer change
-   With the core's neutralizers cut to Nx=3 the f0 at C3 halved while its 5f0 stayed, so more of
-   the f0 at the load came from the output pair's mixing of 5f0, whose phase the model does not
-   hold. The transistors' pair then passed f0 13 dB below its input against the model's 10 dB at
-   best, the output stage of the fit stopped at a residual of 24 at tt, and the model read HRR to
-   f0 3.8 dB from the transistors. C_C3 was moved from 71 to 64 fF, which turns the model's 3f0
-   phase at C3, and C_out from 80 to 97 fF for the drawn output block. The fit then converged with
-   a residual of 0.58 and the agreement is 0.58 dB at tt (hand runs of the model testbench at tt on
-   copies of commit 4fbd96e).
+   With the core's neutralizers cut to Nx=3 the f0 at C3 fell to 44 to 49 dB under 3f0 while its
+   5f0 stayed, so the f0 at the load came mostly from the output pair's mixing, whose phase the
+   model does not hold. The transistors' ratio of f0 at the load to f0 at C3 became -13.0, -21.3
+   and +1.1 dB at tt, slow and fast, the output stage of the fit stopped at a residual of 24 at
+   tt, and the model read HRR to f0 3.8 dB from the transistors there. Moving C_C3 from 71 to 60 fF
+   and C_out from 80 to 97 fF made the fit converge at tt (0.37 dB of agreement) but not at slow
+   and fast (hand runs of the model testbench on copies of commit 4fbd96e). The row is open
+   (doc/attempts/model_agreement.rst).
 
 Drive tolerance too loose for f0
    At 1% on the drive the fit left A 0.8% high at tt, which put Vos 1.7 mV high and f0 at the load

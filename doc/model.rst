@@ -187,20 +187,25 @@ f0 at the load by 1 to 2 dB this close to the null. The gains of the output pair
 the lines at the load to the lines at C3 in the core testbench's run at the detector's own Vos, at
 f0, 3f0 and 5f0.
 
-C_C3 (64 fF) and C_out (97 fF) are not fitted. C_out follows the drawn output block, whose tracks
+C_C3 (60 fF) and C_out (97 fF) are not fitted. C_out follows the drawn output block, whose tracks
 add about 19 fF to each output against the 5 fF wire load of its schematic, while LOUT fell from
 105 to 100 pH. The phases at C3 and at the output are not held, because the transistors' core and
 output pair add a delay that a capacitance would only mistune. The phase of the f0 and 5f0 lines
 at C3 against 3f0 (the angle of the product of the f0 and 5f0 phasors over the square of the 3f0
 phasor) sets whether the output pair's mixing adds to each line or takes from it, and the model's
 sits 110 to 130 degrees from the transistors' at every corner. V_out and tau_out take up that
-difference at 0 dBm, so they are fitted values rather than readings of the circuit. For the same
-reason the output stage of the fit depends on the tuning at C3, and C_C3 is set where that stage
-converges. Once the core's neutralizers were cut to Nx=3, the f0 at C3 halved while 5f0 did not,
-and with 71 fF the output stage stopped at a residual of 24 at tt, because V_out and tau_out could
-not bring the pair's f0 gain below -10 dB against the transistors' -13 dB. With 60, 64 and 67 fF it
-left residuals of 0.71, 0.58 and 8.0 (hand runs of the model testbench at tt on copies of commit
-4fbd96e).
+difference at 0 dBm, so they are fitted values rather than readings of the circuit.
+
+That no longer holds at every corner. With the core's Nx=3 neutralizers the f0 left at C3 is 44
+to 49 dB under 3f0, so the f0 at the load comes mostly from the output pair's mixing of the other
+lines rather than from the f0 at C3. The transistors' ratio of f0 at the load to f0 at C3 is then
+-13.0, -21.3 and +1.1 dB at tt, slow and fast, which the model's pair, a gain on the f0 at C3 with
+its mixing at the wrong phase, cannot follow. C_C3 turns the model's 3f0 phase at C3, and it was
+set where the output stage of the fit converges at tt. With 71 fF that stage stopped at a residual
+of 24 at tt, and with 60, 64 and 67 fF at 0.71, 0.58 and 8.0, but with 60 and 64 fF it stopped at
+7.5 to 41 at slow and fast, and the model's HRR to f0 missed the transistors' by 4.4 to 7.5 dB there
+(hand runs of the model testbench on copies of commit 4fbd96e). The model's agreement at slow and
+fast stands in signoff/pending, with the attempts in doc/attempts/model_agreement.rst.
 
 The fitted cards are written beside each run as addit_model_params.spice, with fit.json holding the
 transistors' figures, the model's figures at the end of the fit and the residual.

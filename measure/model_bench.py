@@ -30,12 +30,12 @@ CORE_FIGURES = ["vos_mv", "a_d1_v", "c3_f3_mv", "c3_f5_mv", "core_null_mv", "f0_
 
 # first guesses of the fitted parameters, and the fixed ones: the DC tails of the core and the
 # output pair, and their output capacitances; c_out follows the drawn output block and c_c3 sits
-# where the output pair's fit converges (doc/model.rst); third_at_fit and fifth_at_fit become
+# where the output pair's fit converges at tt (doc/model.rst); third_at_fit and fifth_at_fit become
 # i_third and i_fifth
 START = {
     "input": {"i_tail": 5.9e-3, "v_limit": 0.15, "c_d1": 145e-15},
     "core": {"nu": 1.3, "mu": 2.9, "third_at_fit": 1.4e-3, "fifth_at_fit": 0.22e-3, "c_feed": 1.4e-15,
-             "c_c3": 64e-15, "i_tail": 6.3e-3},
+             "c_c3": 60e-15, "i_tail": 6.3e-3},
     "detector": {"i_rest": 3e-3},
     "output": {"i_limit": 14e-3, "v_limit": 0.21, "tau_in": 4e-12, "i_bias": 9.5e-3, "c_out": 97e-15},
 }
