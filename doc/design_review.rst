@@ -461,8 +461,10 @@ and the figures are ``signoff sim`` runs on the working trees named in each row,
      - medium
      - Neutralizers of Nx=3 rather than 4, and the core redrawn. The floor reads 42.8, 45.5 and
        45.9 dB (tt, slow, fast). Nx=2 would read 53.7 dB at tt but gives up 3.1 dB of the macro's
-       HRR, because the excess junction also takes 5f0 off C3 (Design failures).
-     - core_f0_floor in signoff/addit_core.toml
+       HRR, because the excess junction also takes 5f0 off C3 (Design failures). With f0 at C3 this
+       far down, the f0 at the load comes mostly from the output pair's mixing, and the model no
+       longer agrees with the transistors at slow and fast (doc/attempts/model_agreement.rst).
+     - core_f0_floor in signoff/addit_core.toml; model_agreement
    * - 44
      - Found while drawing. The output tracks must carry about 5 mA a side and lie side by side
        to the pair, and the first drawing coupled OUTP to OUTN by 10.5 fF and gave OUTP 7.2 fF to
