@@ -392,7 +392,12 @@ detector testbenches on commit 19c3461 unless another run is named.
        nanoseconds. Every drift row still holds (0.20 dB at most, at slow, against 0.3 dB), and
        HRR and P3f0 read within 0.13 dB of the 20 ns record at every corner and drive. The output
        block testbench runs at 12.5 GHz alone, with the input block undriven and D1 fed by a
-       current across the f0 network, so one run takes 1.4 to 2 CPU-minutes.
+       current across the f0 network, so one run takes 1.4 to 2 CPU-minutes. With four extracted
+       blocks a tone run at tt takes 113 CPU-seconds against 100 before the input and output blocks
+       were drawn (the two runs side by side on one machine), and the model testbench about 10
+       CPU-minutes a corner, because its fit runs to its cap at slow and fast. ``make check`` on
+       commit 4ebcd0f took 211 CPU-minutes, over the 170 aimed at, in a run that shared the
+       machine with a model sweep for its first 35 minutes.
      - the closing notes' CPU times; tone_settled, tone_range_settled, tone_mismatch_settled
    * - 39
      - The draft quoted sample 4 for the mismatch run, while the failing sample was 11, whose 2f0
@@ -459,8 +464,8 @@ and the figures are ``signoff sim`` runs on the working trees named in each row,
      - core_f0_floor read 35.74 dB at tt against 35 dB, because the junction neutralizers were
        sized for 400 fF of coupling and 0.75 V of drive, and the design had 300 fF and 0.93 V.
      - medium
-     - Neutralizers of Nx=3 rather than 4, and the core redrawn. The floor reads 42.8, 45.5 and
-       45.9 dB (tt, slow, fast). Nx=2 would read 53.7 dB at tt but gives up 3.1 dB of the macro's
+     - Neutralizers of Nx=3 rather than 4, and the core redrawn. The floor reads 44.5, 46.4 and
+       48.9 dB (tt, slow, fast; ``make check`` on commit 4ebcd0f). Nx=2 would read 53.7 dB at tt but gives up 3.1 dB of the macro's
        HRR, because the excess junction also takes 5f0 off C3 (Design failures). With f0 at C3 this
        far down, the f0 at the load comes mostly from the output pair's mixing, and the model no
        longer agrees with the transistors at slow and fast (doc/attempts/model_agreement.rst).
