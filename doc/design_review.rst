@@ -447,9 +447,12 @@ and the figures are ``signoff sim`` runs on the working trees named in each row,
      - A 32 ohm rppd tail whose bases are fed through 1.65 um rppd from a diode connected nx=4
        replica with its own emitter resistor, at 0.5 mA from the block's PMOS mirror of IBO, with
        21 kohm in the replica's base for the pair's base current. The pair's collectors carry
-       8.9, 8.0 and 9.5 mA quiet and 9.5, 8.4 and 10.1 mA driven (tt, slow, fast) and the tail
-       node sits at 0.30 to 0.31 V at every corner. Half beta moves P3f0 by 0.29 dB at tt. The
-       output swing at fast is 0.40 V differential and the pair's VCE peaks at 1.44 V.
+       8.9, 8.0 and 9.5 mA quiet and 9.5, 8.5 and 10.1 mA driven (tt, slow, fast) and the tail
+       node sits at 0.30 to 0.31 V at every corner (output testbench in ``make check`` on commit
+       4ebcd0f). The output swing at fast is 0.435 V peak differential at most (13.3 GHz) and the
+       pair's VCE peaks at 1.43 V (tone testbench, same run). Half beta moves P3f0 by 0.29 dB at
+       tt (a tone run with the kit's vbic_ibei doubled, on the schematic output block of commit
+       bf08c67).
      - output_gain and output_block's tail currents; tone's vce_peak_output_v; the half-beta run
        (a corner with the kit's vbic_ibei doubled, outside CI)
    * - 42
@@ -476,8 +479,8 @@ and the figures are ``signoff sim`` runs on the working trees named in each row,
        the tail against 2.6 fF for OUTN.
      - medium
      - Tracks of 3.5 um doubled in Metal3 with a 2 um gap, the tail strap in Metal5 over them.
-       The drawn block adds 19.1 and 19.0 fF to OUTP and OUTN, 6.8 fF of it across, and LOUT was
-       retuned (case 40).
+       The drawn block adds 19.1 and 19.0 fF to OUTP and OUTN, 6.8 fF of it across (extraction by
+       ``make layout`` on commit bf08c67), and LOUT was retuned (case 40).
      - output_gain; p3f0_band
    * - 45
      - Found while drawing. The drawn input tail carries 46.6 fF against the 5 fF wire load of
@@ -485,6 +488,16 @@ and the figures are ``signoff sim`` runs on the working trees named in each row,
        around it.
      - low
      - Not changed. With the drawn input block alone A moved from 0.908 to 0.924 V and HRR and
-       P3f0 read within 0.1 dB of the schematic, and common mode at D1 stays 58.4 dB or more
-       below A at every corner.
+       P3f0 read within 0.1 dB of the schematic (tone runs at tt on commit e67907a), and common
+       mode at D1 stays 58.3 dB or more below A at every corner (``make check`` on commit 4ebcd0f).
      - input_d1_common_mode in signoff/addit_input.toml
+   * - 46
+     - Found while drawing. The plan asks for the input pair interdigitated or in common centroid
+       about one axis, and the pair is two nx=4 devices, one a side.
+     - low
+     - The two devices are drawn as exact mirror images about the block's axis, so D1P and D1N
+       carry equal wiring (4.66 fF each). Splitting them into units would need new instances in
+       the schematic, and the extraction merges parallel units into one device (Design failures,
+       extraction merges matched units), so the kit's per-instance area draw would not shrink.
+       Common mode at D1 stays 58.3 dB or more below A at every corner.
+     - input_d1_common_mode in signoff/addit_input.toml; hrr_mismatch

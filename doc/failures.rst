@@ -323,27 +323,31 @@ Tail drift of a resistor under a fixed divider
    a factor of two over the corners. The tail is now a 32 ohm rppd whose base bias is a diode
    connected nx=4 replica with its own emitter resistor, fed 0.5 mA from the block's PMOS mirror of
    IBO. The tail voltage follows the replica's emitter (0.31, 0.30 and 0.30 V at tt, slow and fast)
-   and the driven tail carries 9.5, 8.4 and 10.1 mA.
+   and the driven pair carries 9.5, 8.5 and 10.1 mA (output testbench in ``make check`` on commit
+   4ebcd0f).
 
 Base current on a plain diode replica
    With the replica diode connected directly, the pair's base current through the two base
    resistors took 4.2% of the tail when beta halved. A 21 kohm rhigh between the replica's
    collector and its base lifts the bias line by about half of that drop, and half beta now takes
    1.6% of the tail and 0.29 dB of P3f0 at tt, of which the output block's gain accounts for
-   0.06 dB (tone runs at tt with the kit's vbic_ibei doubled).
+   0.06 dB (tone runs at tt with the kit's vbic_ibei doubled, on the schematic output block of
+   commit bf08c67).
 
 PMOS mirror starved at slow
    The replica's base line sits one VBE and 0.4 V above VSS, which leaves the 1:5.5 PMOS mirror
    only 0.19 V at slow, so it gives 0.445 mA rather than 0.5 mA and the slow tail is 11% under tt.
    A PMOS twice as wide gained only 2.5%. The nx=4 replica runs at a quarter of the pair's current
-   density and lowers the line by about 35 mV. P3f0 at slow stays within 0.1 dB of the sink tail.
+   density and lowers the line by about 35 mV. P3f0 at slow stays within 0.1 dB of the sink tail
+   (tone runs at slow on the output block's working tree before commit d2b5a4a).
 
 Output tank detuned by the drawing
    The first output tracks, 5 um wide with a 1 um gap, coupled OUTP to OUTN by 10.5 fF, and a
    Metal4 tail strap over the crossover gave OUTP 7.2 fF to the tail against 2.6 fF for OUTN.
    Tracks of 3.5 um doubled in Metal3 with a 2 um gap and a Metal5 tail strap cut both, but the
    drawn block still adds about 19 fF to each output against the 5 fF wire load of the schematic,
-   and P3f0 fell by 0.55 dB at tt and 0.84 dB at slow with the extracted block alone. The macro was
+   and P3f0 fell by 0.55 dB at tt and 0.84 dB at slow with the extracted block alone (tone runs on
+   commit bf08c67 with the output block's layout key added). The macro was
    re-centred with all four blocks drawn (doc/attempts/p3f0_band.rst).
 
 A pmos mirror in triode at slow
