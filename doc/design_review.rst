@@ -396,8 +396,7 @@ detector testbenches on commit 19c3461 unless another run is named.
        blocks a tone run at tt takes 113 CPU-seconds against 100 before the input and output blocks
        were drawn (the two runs side by side on one machine), and the model testbench about 10
        CPU-minutes a corner, because its fit runs to its cap at slow and fast. ``make check`` on
-       commit 4ebcd0f took 211 CPU-minutes, over the 170 aimed at, in a run that shared the
-       machine with a model sweep for its first 35 minutes.
+       commit d8c1d59 took 212 CPU-minutes alone on the machine, over the 170 aimed at.
      - the closing notes' CPU times; tone_settled, tone_range_settled, tone_mismatch_settled
    * - 39
      - The draft quoted sample 4 for the mismatch run, while the failing sample was 11, whose 2f0
