@@ -29,7 +29,7 @@ xload outp outn addit_load
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save v(d1p) v(d1n) v(c3p) v(c3n) v(vb1) v(vb2) v(inp) v(inn) v(outp) v(outn) i(vdd)
+save v(d1p) v(d1n) v(c3p) v(c3n) v(bp) v(bn) v(vb1) v(vb2) v(inp) v(inn) v(outp) v(outn) i(vdd)
 let fundamental = fin_ghz * 1e9
 let stop = tone_ns * 1e-9
 let earlier = 4n
@@ -78,8 +78,12 @@ while k < 2
     let d1n = v(d1n)
     let vb1 = v(vb1)
     let vb2 = v(vb2)
+    let c3p = v(c3p)
+    let c3n = v(c3n)
+    let bp = v(bp)
+    let bn = v(bn)
     let f0 = outp * 0 + fundamental
-    wrdata core_tone.txt outp outn d1p d1n vb1 vb2 f0
+    wrdata core_tone.txt outp outn d1p d1n vb1 vb2 c3p c3n bp bn f0
   end
   let count = floor(16 / (fundamental * (time[1] - time[0])) + 0.5)
   let back = floor(const.earlier / (time[1] - time[0]) + 0.5)
@@ -138,6 +142,8 @@ while window < 2
   let floor_db[window] = 20 * log10(third_c3[at] / sqrt(floor_real^2 + floor_imag^2))
   if window = 0
     let f0_slope_uv_per_mv = 1e6 * sqrt(slope_real^2 + slope_imag^2)
+    let slope_phasor = slope_real + j(slope_imag)
+    let floor_phasor = floor_real + j(floor_imag)
   end
   let window = window + 1
 end
@@ -150,6 +156,9 @@ if real_c3[0] < 0
     let c3_f0_deg = c3_f0_deg + 180
   end
 end
+* directions of the f0 that Vos moves and of the f0 that no Vos removes, against the drive
+let f0_slope_deg = 180 / pi * ph(slope_phasor)
+let f0_floor_deg = 180 / pi * ph(floor_phasor)
 let c3_f3_mv = 1e3 * third_c3[0]
 let vos_mv = 1e3 * vos[0]
 let a_d1_v = drive[0]
@@ -167,6 +176,8 @@ echo "null_offset_mv = $&null_offset_mv"
 echo "f0_slope_uv_per_mv = $&f0_slope_uv_per_mv"
 echo "f0_floor_db = $&f0_floor_db"
 echo "f0_floor_drift_db = $&f0_floor_drift_db"
+echo "f0_slope_deg = $&f0_slope_deg"
+echo "f0_floor_deg = $&f0_floor_deg"
 let c3_f5_mv = 1e3 * fifth_c3
 echo "c3_f5_mv = $&c3_f5_mv"
 echo "d1_deg = $&phase_d1_deg"

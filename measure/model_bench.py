@@ -23,10 +23,15 @@ BLOCK_INCLUDE = re.compile(r"^\.include\s+(spice/addit_(input|core|detector|outp
 MODULES = ("input", "core", "detector", "output")
 KIT_OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 F0 = 12.5e9
+# the output block's coupling capacitors, 9 um square MIM (the model's default of c_couple)
+COUPLING = 123e-15
 RANGE_DBM = (-5, -2.5, 0, 2.5, 5)
+# the band and drive fit of make model-sweep runs the core testbench at the band's edges and the
+# drive's ends beside its centre
+EDGES = {"lo": {"fin_ghz": 11.7}, "hi": {"fin_ghz": 13.3}, "weak": {"pin_dbm": -5}, "strong": {"pin_dbm": 5}}
 
 CORE_FIGURES = ["vos_mv", "a_d1_v", "c3_f3_mv", "c3_f5_mv", "core_null_mv", "f0_slope_uv_per_mv",
-                "f0_floor_db", "d1_deg", "out_f0_gain_db", "out_f3_gain_db", "p_dc_mw"]
+                "f0_floor_db", "f0_slope_deg", "f0_floor_deg", "d1_deg", "c3_f3_deg", "out_f0_gain_db", "out_f3_gain_db", "p_dc_mw"]
 
 # first guesses of the fitted parameters, and the fixed ones: the DC tails of the core and the
 # output pair, and their output capacitances; c_out follows the drawn output block and c_c3 sits
@@ -35,17 +40,19 @@ CORE_FIGURES = ["vos_mv", "a_d1_v", "c3_f3_mv", "c3_f5_mv", "core_null_mv", "f0_
 START = {
     "input": {"i_tail": 5.9e-3, "v_limit": 0.15, "c_d1": 145e-15},
     "core": {"nu": 1.3, "mu": 2.9, "third_at_fit": 1.4e-3, "fifth_at_fit": 0.22e-3, "c_feed": 1.4e-15,
-             "c_c3": 60e-15, "i_tail": 6.3e-3},
+             "c3_total": 85e-15, "i_tail": 6.3e-3},
     "detector": {"i_rest": 3e-3},
-    "output": {"i_limit": 14e-3, "v_limit": 0.21, "tau_in": 4e-12, "i_bias": 9.5e-3, "c_out": 97e-15},
+    "output": {"i_limit": 14e-3, "v_limit": 0.21, "c_base": 40e-15, "i_bias": 9.5e-3, "c_out": 97e-15},
 }
 
 
 class Runner:
     """Writes and runs the decks of one corner, each in its own folder under the run's."""
 
-    def __init__(self, folder, header, netlist):
-        self.folder, self.header, self.netlist = pathlib.Path(folder), header, netlist
+    def __init__(self, folder, header, netlist, reuse=False):
+        # with reuse, a transistor run whose folder holds the same deck and a log is read again
+        # rather than rerun; make model-sweep's band fit reads the fit's and its own runs so
+        self.folder, self.header, self.netlist, self.reuse = pathlib.Path(folder), header, netlist, reuse
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
         lines += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi" for name in KIT_OSDI]
@@ -80,16 +87,20 @@ class Runner:
             body.append(line)
         cells = [f".include {path}" for path in self.cells(model)]
         text = "\n".join([lines[0], f".include {self.header}"] + cells + body) + "\n"
-        (folder / "run.sp").write_text(text)
-        (folder / ".spiceinit").write_text(self.spiceinit)
-        with open(folder / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT)
+        if (self.reuse and model is None and (folder / "run.log").exists() and (folder / "run.sp").exists()
+                and (folder / "run.sp").read_text() == text):
+            returncode = 0
+        else:
+            (folder / "run.sp").write_text(text)
+            (folder / ".spiceinit").write_text(self.spiceinit)
+            with open(folder / "run.log", "w") as log:
+                returncode = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                            stderr=subprocess.STDOUT).returncode
         output = (folder / "run.log").read_text()
         failed = [line for line in output.splitlines()
                   if line.startswith(("Error", "error:")) or "Timestep too small" in line]
-        if done.returncode != 0 or failed:
-            raise MeasurementError(f"{folder}: ngspice failed ({failed[0] if failed else done.returncode})")
+        if returncode != 0 or failed:
+            raise MeasurementError(f"{folder}: ngspice failed ({failed[0] if failed else returncode})")
         return folder
 
 
@@ -130,6 +141,18 @@ def output_figures(path):
     return figures
 
 
+def base_ratio(path):
+    """3f0 at the output pair's bases over 3f0 at C3, from the core testbench's record at the macro's
+    own Vos."""
+    time, record = read_record(path, ["c3p", "c3n", "bp", "bn", "f0"])
+    first, last = whole_periods(time, record["f0"][0], tone.PERIODS)
+    at_c3 = tone.line(record["c3p"][first:last] - record["c3n"][first:last], 3)
+    at_bases = tone.line(record["bp"][first:last] - record["bn"][first:last], 3)
+    if at_c3 <= 0:
+        raise MeasurementError(f"{path}: no 3f0 at C3")
+    return at_bases / at_c3
+
+
 def tone_figures(folder):
     """The figures of one run of the tone testbench."""
     return {**output_figures(folder / "tone.txt"), **read_figures(folder / "run.log", ["p_dc_mw"])}
@@ -143,14 +166,43 @@ def third_ratio(time, record):
     return high / low
 
 
-def transistor_targets(runner):
+def core_figures(folder):
+    """The figures of one run of the core testbench, with those the fit derives from them."""
+    figures = read_figures(folder / "run.log", CORE_FIGURES)
+    tone_run = output_figures(folder / "core_tone.txt")
+    figures["out_f5_gain_db"] = 20 * math.log10(tone_run["line5_mv"] / figures["c3_f5_mv"])
+    figures["base_f3_ratio"] = base_ratio(folder / "core_tone.txt")
+    figures["floor_mv"] = figures["c3_f3_mv"] / 10 ** (figures["f0_floor_db"] / 20)
+    figures["out_f3_gain"] = 10 ** (figures["out_f3_gain_db"] / 20)
+    figures["out_gain_ratio"] = 10 ** ((figures["out_f0_gain_db"] - figures["out_f3_gain_db"]) / 20)
+    figures["out_fifth_db"] = figures["out_f5_gain_db"] - figures["out_f0_gain_db"]
+    figures["slope_ratio"] = figures["f0_slope_uv_per_mv"] / figures["c3_f3_mv"]
+    return figures, tone_run
+
+
+def edge_figures(centre, edges):
+    """Figures of the band edges and of the drive's ends against the centre's, from the core
+    testbench at 11.7 and 13.3 GHz (lo, hi) and at -5 and +5 dBm (weak, strong)."""
+    lo, hi, weak, strong = (edges[name] for name in EDGES)
+    return {"a_band": hi["a_d1_v"] / lo["a_d1_v"],
+            "a_edges": math.sqrt(hi["a_d1_v"] * lo["a_d1_v"]) / centre["a_d1_v"],
+            "c3_band": hi["c3_f3_mv"] / lo["c3_f3_mv"],
+            "out_band_db": hi["out_f3_gain_db"] - lo["out_f3_gain_db"],
+            "null_ratio": strong["core_null_mv"] / weak["core_null_mv"],
+            "out_drive_db": weak["out_f3_gain_db"] - strong["out_f3_gain_db"],
+            "fifth_ratio": strong["c3_f5_mv"] / weak["c3_f5_mv"]}
+
+
+def transistor_targets(runner, edges=False):
     """The block testbenches with the transistor cells, and what the model must match. The core
     testbench's run at the macro's own Vos is the macro in the tone testbench's surroundings (the
-    same balun, load, reference, enable, record and integration), so it is also the transistors' tone."""
-    folder = runner.run("transistor/core_block", "core_block.sp")
-    core = read_figures(folder / "run.log", CORE_FIGURES)
-    transistor = {**output_figures(folder / "core_tone.txt"), "p_dc_mw": core["p_dc_mw"]}
-    core["out_f5_gain_db"] = 20 * math.log10(transistor["line5_mv"] / core["c3_f5_mv"])
+    same balun, load, reference, enable, record and integration), so it is also the transistors' tone.
+    With `edges` the core testbench runs at the band's edges and the drive's ends as well."""
+    core, transistor = core_figures(runner.run("transistor/core_block", "core_block.sp"))
+    transistor["p_dc_mw"] = core["p_dc_mw"]
+    if edges:
+        core["edges"] = {name: core_figures(runner.run(f"transistor/core_{name}", "core_block.sp", None,
+                                                       EDGES[name]))[0] for name in EDGES}
     folder = runner.run("transistor/detector_block", "detector_block.sp")
     step = detector.measure(folder / "detector.txt")
     time, record = read_record(folder / "detector.txt", ["vb1", "vb2", "c3p", "c3n"])
@@ -164,12 +216,14 @@ def transistor_targets(runner):
 
 def fit(runner, core, step, tau_envelope, start):
     """Model parameters of this corner: the detector and bias directly from the records, the rest by
-    matching the model's core and detector testbenches to the transistors'."""
+    matching the model's core and detector testbenches to the transistors'. When `core` holds the
+    core testbench's runs at the band's edges and the drive's ends, the band and drive fit of make
+    model-sweep turns the tanks, the null's track and the 5f0 current to them as well."""
     line = detector_line([(step["a_low_v"], step["vos_low_mv"] * 1e-3), (core["a_d1_v"], core["vos_mv"] * 1e-3),
                           (step["a_high_v"], step["vos_high_mv"] * 1e-3)])
     constants = {"core": {"a_null": core["a_d1_v"], "vos_fit": core["vos_mv"] * 1e-3},
                  "detector": {**line, "tau_envelope": tau_envelope, "tau_bias": start[0], "seed": start[1]}}
-    floor_mv = core["c3_f3_mv"] / 10 ** (core["f0_floor_db"] / 20)
+    edges = core.get("edges")
     knobs = {
         "a_d1_v": Knob("input.i_tail", START["input"]["i_tail"], core["a_d1_v"]),
         "a_ratio": Knob("input.v_limit", START["input"]["v_limit"], step["a_high_v"] / step["a_low_v"],
@@ -180,26 +234,58 @@ def fit(runner, core, step, tau_envelope, start):
                                 slope=0.5, low=0, high=8, largest=1.0),
         "c3_f3_mv": Knob("core.third_at_fit", START["core"]["third_at_fit"], core["c3_f3_mv"]),
         "c3_f5_mv": Knob("core.fifth_at_fit", START["core"]["fifth_at_fit"], core["c3_f5_mv"]),
-        "slope_ratio": Knob("core.nu", START["core"]["nu"], core["f0_slope_uv_per_mv"] / core["c3_f3_mv"],
-                            low=0.1, high=10),
-        "floor_mv": Knob("core.c_feed", START["core"]["c_feed"], floor_mv),
+        "slope_ratio": Knob("core.nu", START["core"]["nu"], core["slope_ratio"], low=0.1, high=10),
+        "f0_slope_deg": Knob("core.theta_slope", 0.0, core["f0_slope_deg"], kind="angle", slope=-180 / math.pi,
+                             low=-4.0, high=4.0, largest=0.5),
+        "floor_mv": Knob("core.c_feed", START["core"]["c_feed"], core["floor_mv"]),
         "core_null_mv": Knob("core.vos_null", core["core_null_mv"] * 1e-3, core["core_null_mv"],
                              kind="linear", slope=1e3, low=0.02, high=0.6, largest=0.02),
-        "out_f3_gain": Knob("output.i_limit", START["output"]["i_limit"], 10 ** (core["out_f3_gain_db"] / 20)),
-        "out_gain_ratio": Knob("output.v_limit", START["output"]["v_limit"],
-                               10 ** ((core["out_f0_gain_db"] - core["out_f3_gain_db"]) / 20),
+        "c3_f3_deg": Knob("core.c3_total", START["core"]["c3_total"], core["c3_f3_deg"], kind="angle", slope=-3e15,
+                          low=0, high=400e-15, largest=15e-15),
+        "base_f3_ratio": Knob("output.c_base", START["output"]["c_base"], core["base_f3_ratio"], slope=-0.25,
+                              low=1e-15, high=500e-15),
+        "out_f3_gain": Knob("output.i_limit", START["output"]["i_limit"], core["out_f3_gain"]),
+        "out_gain_ratio": Knob("output.v_limit", START["output"]["v_limit"], core["out_gain_ratio"],
                                slope=0.3, low=0.02, high=5.0, largest=math.log(1.5)),
-        "out_fifth_db": Knob("output.tau_in", START["output"]["tau_in"],
-                             core["out_f5_gain_db"] - core["out_f0_gain_db"], kind="linear", slope=-7e11,
-                             low=0, high=20e-12, largest=3e-12),
+        "out_fifth_db": Knob("output.c_out", START["output"]["c_out"], core["out_fifth_db"], kind="linear",
+                             slope=-4e13, low=20e-15, high=300e-15, largest=20e-15),
     }
+    drive = ["a_d1_v", "a_ratio", "d1_deg"]
+    core_stage = ["third_ratio_log", "c3_f3_mv", "c3_f5_mv", "slope_ratio", "f0_slope_deg", "floor_mv",
+                  "core_null_mv", "c3_f3_deg", "base_f3_ratio"]
+    pair = ["out_f3_gain", "out_gain_ratio", "out_fifth_db"]
+    if edges:
+        # the band and drive fit: the f0 tank's capacitance and width follow A at the band's edges
+        # rather than the phase of d1, nu follows the null's move between -5 and +5 dBm, and the
+        # f0 slope and the 5f0 current's rise with the drive get knobs of their own
+        wanted = edge_figures(core, edges)
+        del knobs["d1_deg"]
+        knobs["a_band"] = Knob("input.c_d1", START["input"]["c_d1"], wanted["a_band"], slope=-3.0,
+                               low=1e-15, high=1e-12)
+        knobs["a_edges"] = Knob("input.r_d1", 2e3, wanted["a_edges"], slope=0.1, low=50.0, high=1e6)
+        knobs["null_ratio"] = Knob("core.nu", START["core"]["nu"], wanted["null_ratio"], slope=-0.3,
+                                   low=0.1, high=10)
+        knobs["slope_ratio"] = Knob("core.k_slope", 1.0, core["slope_ratio"], low=0.05, high=20)
+        knobs["fifth_ratio"] = Knob("core.mu_fifth", START["core"]["mu"], wanted["fifth_ratio"], slope=0.5,
+                                    low=0, high=12)
+        knobs["out_drive_db"] = Knob("output.g_linear", 2e-3, wanted["out_drive_db"], kind="linear", slope=-50.0,
+                                     low=0, high=0.2, largest=0.01)
+        drive = ["a_d1_v", "a_ratio", "a_band", "a_edges"]
+        core_stage += ["null_ratio", "fifth_ratio"]
+        pair.append("out_drive_db")
+
     # the drive is held to 0.2% because the detector turns 1% of it into about 2.5 mV of Vos, which
     # moves f0 at the output by 1 to 2 dB near the null
     tolerance = {name: 0.01 for name in knobs}
     tolerance.update({"a_d1_v": 0.002, "a_ratio": 0.003, "d1_deg": 1.0, "core_null_mv": 0.3, "slope_ratio": 0.02,
                       "floor_mv": 0.03, "c3_f5_mv": 0.02, "out_gain_ratio": 0.02, "out_fifth_db": 0.3,
-                      "third_ratio_log": 0.02})
+                      "c3_f3_deg": 2.0, "base_f3_ratio": 0.005, "f0_slope_deg": 2.0, "third_ratio_log": 0.02,
+                      "a_band": 0.003, "a_edges": 0.003, "null_ratio": 0.002, "fifth_ratio": 0.03,
+                      "out_drive_db": 0.1})
     state = {"count": 0, "done": {}}
+    # the f0 that no Vos removes lies a quarter turn from the f0 that Vos moves; the model's
+    # feedthrough leads its slope at phi_feed = theta_slope and lags it half a turn further on
+    feed_side = 0.0 if (core["f0_floor_deg"] - core["f0_slope_deg"]) % 360 < 180 else math.pi
 
     def parameters_of(values):
         parameters = {name: dict(START[name]) for name in MODULES}
@@ -213,11 +299,27 @@ def fit(runner, core, step, tau_envelope, start):
         ratio = (model["vos_null"] / (core["vos_mv"] * 1e-3)) ** model["nu"]
         model["i_third"] = model.pop("third_at_fit") / ratio ** 3
         model["i_fifth"] = model.pop("fifth_at_fit") / ratio ** 5
+
+        # the capacitance at c3 is turned as the whole that c3 sees, the core's own and the pair's
+        # bases through their coupling capacitors in series, so that the pair's fit leaves c3 tuned
+        pair_card = parameters["output"]
+        coupling = pair_card.get("c_couple", COUPLING)
+        model["c_c3"] = model.pop("c3_total") - coupling * pair_card["c_base"] / (coupling + pair_card["c_base"])
+        if model["c_c3"] < 0:
+            raise MeasurementError(f"the fit asks for {model['c_c3'] * 1e15:.1f} fF at c3 beside the pair's bases")
+
+        # the 5f0 current follows Vos as the 3f0 current does, unless its own power is fitted
+        model.setdefault("mu_fifth", model["mu"])
+
+        # the feedthrough stays in quadrature with the f0 that Vos moves, on the transistors' side
+        model["phi_feed"] = model["theta_slope"] + feed_side
         return parameters
 
-    # the model core is held at the transistors' Vos by a detector card whose Vos is that constant
-    held = {**constants, "detector": {**constants["detector"], "vos_zero": core["vos_mv"] * 1e-3,
-                                      "vos_slope": 0.0, "vos_curve": 0.0}}
+    def held_at(vos_mv):
+        """Cards whose detector holds Vos at the transistors' own, so that the model core is fitted
+        where the transistors' core ran."""
+        return {**constants, "detector": {**constants["detector"], "vos_zero": vos_mv * 1e-3,
+                                          "vos_slope": 0.0, "vos_curve": 0.0}}
 
     def simulate(values, detector_run=True):
         # each stage starts where the last one ended, so its first run may be known already
@@ -228,18 +330,19 @@ def fit(runner, core, step, tau_envelope, start):
         state["count"] += 1
         name = f"fit/{state['count']:02d}"
         (runner.folder / "fit").mkdir(parents=True, exist_ok=True)
+        parameters = parameters_of(values)
         cards, held_cards = runner.folder / f"{name}.spice", runner.folder / f"{name}_held.spice"
-        cards.write_text(model_cards(parameters_of(values), constants))
-        held_cards.write_text(model_cards(parameters_of(values), held))
-        folder = runner.run(f"{name}_core", "core_block.sp", held_cards)
-        model = read_figures(folder / "run.log", CORE_FIGURES)
-        fifth = output_figures(folder / "core_tone.txt")["line5_mv"]
-        model["out_f5_gain_db"] = 20 * math.log10(fifth / model["c3_f5_mv"])
-        model["floor_mv"] = model["c3_f3_mv"] / 10 ** (model["f0_floor_db"] / 20)
-        model["out_f3_gain"] = 10 ** (model["out_f3_gain_db"] / 20)
-        model["out_gain_ratio"] = 10 ** ((model["out_f0_gain_db"] - model["out_f3_gain_db"]) / 20)
-        model["out_fifth_db"] = model["out_f5_gain_db"] - model["out_f0_gain_db"]
-        model["slope_ratio"] = model["f0_slope_uv_per_mv"] / model["c3_f3_mv"]
+        cards.write_text(model_cards(parameters, constants))
+        held_cards.write_text(model_cards(parameters, held_at(core["vos_mv"])))
+        model, _ = core_figures(runner.run(f"{name}_core", "core_block.sp", held_cards))
+        if edges:
+            found = {}
+            for edge in EDGES:
+                edge_cards = runner.folder / f"{name}_held_{edge}.spice"
+                edge_cards.write_text(model_cards(parameters, held_at(edges[edge]["vos_mv"])))
+                found[edge] = core_figures(runner.run(f"{name}_{edge}", "core_block.sp", edge_cards, EDGES[edge]))[0]
+            model["edges"] = found
+            model.update(edge_figures(model, found))
         if detector_run:
             folder = runner.run(f"{name}_detector", "detector_block.sp", cards)
             steps = detector.measure(folder / "detector.txt")
@@ -251,21 +354,51 @@ def fit(runner, core, step, tau_envelope, start):
 
     # the drive first, because every other figure moves with it, then the core at that drive, and
     # last the output pair on the core testbench alone; each of the pair's figures follows all
-    # three of its parameters, so they move together on a probed Jacobian
-    stages = [("a_d1_v", "a_ratio", "d1_deg"),
-              ("third_ratio_log", "c3_f3_mv", "c3_f5_mv", "slope_ratio", "floor_mv", "core_null_mv"),
-              ("out_f3_gain", "out_gain_ratio", "out_fifth_db")]
+    # three of its parameters, so they move together on a probed Jacobian. A second pass of the
+    # core and the pair takes up what each moved of the other's figures
+    # with the band's edges the drive's four figures each follow every one of its parameters, so they
+    # too move together
+    stages = [(drive, 12 if edges else 8, bool(edges)), (core_stage, 14, False), (pair, 10, True),
+              (core_stage, 6, False), (pair, 6, True)]
     values = {knob.name: knob.value for knob in knobs.values()}
-    figures, residuals = {}, []
-    for names, iterations, coupled in zip(stages, (8, 12, 10), (False, False, True)):
+    for names, iterations, coupled in stages:
         stage = {name: knobs[name] for name in names}
-        detector_run = names != stages[-1]
-        fitted, found, residual, _ = calibrate(stage, lambda turned: simulate({**values, **turned}, detector_run),
-                                               tolerance, iterations, coupled)
+        for knob in stage.values():
+            knob.move(knob._map(values[knob.name]))
+            knob.last = None
+        detector_run = names is not pair
+        fitted, _, _, _ = calibrate(stage, lambda turned: simulate({**values, **turned}, detector_run),
+                                    tolerance, iterations, coupled)
         values.update(fitted)
-        figures.update(found)
-        residuals.append(residual)
-    return parameters_of(values), constants, figures, max(residuals), state["count"]
+
+    # the residual is read from one run of both testbenches with the final parameters, over every figure
+    figures = simulate(values, True)
+    errors = {name: abs(knob.error(figures[name])) / tolerance[name] for name, knob in knobs.items()}
+    figures["worst_figure"] = max(errors, key=errors.get)
+    return parameters_of(values), constants, figures, max(errors.values()), state["count"]
+
+
+def finish(runner, parameters, constants, transistor, core, step, tau_envelope, start, fitted, residual, count,
+           levels, supply=None):
+    """Writes the fitted cards and fit.json beside the runs, and returns the model's tone figures at
+    each input power of `levels` at 12.5 GHz, of which 0 dBm sets the rest of the rail current."""
+    cards = runner.folder / "addit_model_params.spice"
+    cards.write_text(model_cards(parameters, constants))
+    ranged = {level: tone_figures(runner.run(f"model/tone_{level:+g}dbm", "tone.sp", cards, {"pin_dbm": level}))
+              for level in levels}
+
+    # supply current: the rest of the transistors' rail current goes to the detector module, which
+    # moves no signal, so the tone runs above stand
+    if supply is None:
+        supply = float(os.environ.get("SIGNOFF_VDD", "1.5"))
+    parameters["detector"]["i_rest"] += (transistor["p_dc_mw"] - ranged[0]["p_dc_mw"]) * 1e-3 / supply
+    cards.write_text(model_cards(parameters, constants))
+    (runner.folder / "fit.json").write_text(json.dumps(
+        {"corner": os.environ.get("SIGNOFF_CORNER"), "parameters": parameters, "constants": constants,
+         "transistor_targets": {**core, **step, "tau_envelope_s": tau_envelope, "tau_bias_s": start[0],
+                                "seed": start[1]},
+         "model_at_fit": fitted, "residual": residual, "runs": count}, indent=1))
+    return ranged
 
 
 def main():
@@ -279,22 +412,9 @@ def main():
     core, transistor, step, tau_envelope, start = transistor_targets(runner)
     parameters, constants, fitted, residual, count = fit(runner, core, step, tau_envelope, start)
 
-    cards = runner.folder / "addit_model_params.spice"
-    cards.write_text(model_cards(parameters, constants))
-    ranged = {level: tone_figures(runner.run(f"model/tone_{level:+g}dbm", "tone.sp", cards, {"pin_dbm": level}))
-              for level in RANGE_DBM}
+    ranged = finish(runner, parameters, constants, transistor, core, step, tau_envelope, start, fitted,
+                    residual, count, RANGE_DBM)
     model = ranged[0]
-
-    # supply current: the rest of the transistors' rail current goes to the detector module, which
-    # moves no signal, so the tone runs above stand
-    supply = float(os.environ.get("SIGNOFF_VDD", "1.5"))
-    parameters["detector"]["i_rest"] += (transistor["p_dc_mw"] - model["p_dc_mw"]) * 1e-3 / supply
-    cards.write_text(model_cards(parameters, constants))
-    (runner.folder / "fit.json").write_text(json.dumps(
-        {"corner": os.environ.get("SIGNOFF_CORNER"), "parameters": parameters, "constants": constants,
-         "transistor_targets": {**core, **step, "tau_envelope_s": tau_envelope, "tau_bias_s": start[0],
-                                "seed": start[1]},
-         "model_at_fit": fitted, "residual": residual, "runs": count}, indent=1))
 
     figures = {
         "hrr_f0_error_db": abs(model["hrr_f0_db"] - transistor["hrr_f0_db"]),

@@ -13,6 +13,8 @@ module addit_input_va(vdd, vss, inp, inn, d1p, d1n, ibin, enb);
     parameter real i_tail = 4.4e-3 from (0:inf);
     parameter real v_limit = 0.1 from (0:inf);
     parameter real c_d1 = 150e-15 from [0:inf);
+    // the core's input resistance across d1, which sets the f0 tank's width
+    parameter real r_d1 = 1e9 from (0:inf);
 
     real on, v_in, steer;
 
@@ -28,6 +30,7 @@ module addit_input_va(vdd, vss, inp, inn, d1p, d1n, ibin, enb);
         I(d1p, vss) <+ on * i_tail / 2 * (1 + steer);
         I(d1n, vss) <+ on * i_tail / 2 * (1 - steer);
         I(d1p, vss) <+ ddt(c_d1 * V(d1p, vss));
+        I(d1p, d1n) <+ V(d1p, d1n) / r_d1;
         I(d1n, vss) <+ ddt(c_d1 * V(d1n, vss));
     end
 endmodule

@@ -25,9 +25,6 @@ ndetector VDD VSS D1P D1N IREF EN ENB VB1 VB2 IBIN IBC IBO addit_detector_fit
 .ends addit_detector
 
 .subckt addit_output VDD VSS C3P C3N OUTP OUTN BP BN IBO ENB
-noutput VDD VSS C3P C3N OUTP OUTN IBO ENB addit_output_fit
+noutput VDD VSS C3P C3N OUTP OUTN BP BN IBO ENB addit_output_fit
 rtail TAIL VSS 1k
-* the network's 2f0 trap hangs on the bases, which the model pair carries inside its fitted gains
-rbp BP VSS 1g
-rbn BN VSS 1g
 .ends addit_output

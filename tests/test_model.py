@@ -230,3 +230,39 @@ class Coupled(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Edges(unittest.TestCase):
+    """The figures of the band and drive fit (measure.model_bench)."""
+
+    def test_base_ratio_of_a_record(self):
+        from measure.model_bench import base_ratio
+        from tests.test_measure import write_columns
+        time = np.arange(40 * PERIOD) * STEP
+        phase = 2 * math.pi * F0 * time
+        c3 = 0.15 * np.cos(3 * phase) + 0.002 * np.cos(phase)
+        bases = 0.12 * np.cos(3 * phase - 0.3) + 0.004 * np.cos(5 * phase)
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "core_tone.txt"
+            write_columns(path, ["time", "c3p", "c3n", "bp", "bn", "f0"],
+                          [time, c3 / 2, -c3 / 2, bases / 2, -bases / 2, np.full(len(time), F0)])
+            self.assertAlmostEqual(base_ratio(path), 0.8, places=4)
+            write_columns(path, ["time", "c3p", "c3n", "f0"], [time, c3 / 2, -c3 / 2, np.full(len(time), F0)])
+            with self.assertRaisesRegex(MeasurementError, "no column bp, bn"):
+                base_ratio(path)
+
+    def test_edge_figures(self):
+        from measure.model_bench import edge_figures
+        centre = {"a_d1_v": 0.9}
+        edges = {"lo": {"a_d1_v": 0.7, "c3_f3_mv": 200.0, "out_f3_gain_db": 1.0},
+                 "hi": {"a_d1_v": 1.05, "c3_f3_mv": 300.0, "out_f3_gain_db": 2.5},
+                 "weak": {"core_null_mv": 200.0, "c3_f5_mv": 6.0, "out_f3_gain_db": 4.0},
+                 "strong": {"core_null_mv": 310.0, "c3_f5_mv": 9.0, "out_f3_gain_db": 1.5}}
+        found = edge_figures(centre, edges)
+        self.assertAlmostEqual(found["a_band"], 1.5)
+        self.assertAlmostEqual(found["a_edges"], math.sqrt(0.7 * 1.05) / 0.9)
+        self.assertAlmostEqual(found["c3_band"], 1.5)
+        self.assertAlmostEqual(found["out_band_db"], 1.5)
+        self.assertAlmostEqual(found["null_ratio"], 1.55)
+        self.assertAlmostEqual(found["fifth_ratio"], 1.5)
+        self.assertAlmostEqual(found["out_drive_db"], 2.5)
