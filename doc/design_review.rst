@@ -398,6 +398,15 @@ detector testbenches on commit 19c3461 unless another run is named.
        CPU-minutes a corner, because its fit runs to its cap at slow and fast. ``make check`` on
        commit d8c1d59 took 212 CPU-minutes alone on the machine, over the 170 aimed at.
      - the closing notes' CPU times; tone_settled, tone_range_settled, tone_mismatch_settled
+   * - 38
+     - The draft's held-out points for the model included 11.7 and 13.3 GHz, which the same part
+       fitted, and -5 and +5 dBm, which the detector's fit reads.
+     - low
+     - The band and drive fit of ``make model-sweep`` reads the core testbench at 11.7 and
+       13.3 GHz and at -5 and +5 dBm beside 12.5 GHz and 0 dBm, and no fit reads 12.1 or 12.9 GHz
+       or -10 or +8 dBm. The sweep runs the transistor macro at all nine points of each corner and
+       marks each point fitted or held out in its comparison table, with each miss listed.
+     - make model-sweep's comparison table (doc/model-sweep.rst)
    * - 39
      - The draft quoted sample 4 for the mismatch run, while the failing sample was 11, whose 2f0
        the output stage already attenuated by 5 dB.

@@ -513,8 +513,25 @@ Output stage of the fit stopped after the neutralizer change
    and +1.1 dB at tt, slow and fast, the output stage of the fit stopped at a residual of 24 at
    tt, and the model read HRR to f0 3.8 dB from the transistors there. Moving C_C3 from 71 to 60 fF
    and C_out from 80 to 97 fF made the fit converge at tt (0.37 dB of agreement) but not at slow
-   and fast (hand runs of the model testbench on copies of commit 4fbd96e). The row is open
-   (doc/attempts/model_agreement.rst).
+   and fast (hand runs of the model testbench on copies of commit 4fbd96e). The change of design
+   in the two notes below closed it (doc/attempts/model_agreement.rst).
+
+Model's 3f0 current in antiphase with the transistors'
+   The fit matched the size of every line at C3 but no phase but the drive's, and a positive I_3
+   put the model's 3f0 at C3 129 to 132 degrees from the cube of the drive where the transistors'
+   sits 8 to 25 degrees from it; C_C3, set to 60 fF to make the output stage converge at tt, tuned
+   the C3 tank high. With the wrong sign the f0 that Vos moves also pointed the other way. The
+   3f0 term now carries a minus sign, the capacitance at C3 is fitted to the 3f0 phase at C3, and
+   the direction of the f0 that Vos moves (which the core testbench now prints) is fitted by an
+   angle of its own (hand runs of the fit on the working tree of commit 1df372e).
+
+Model pair's bases behind a pole, with the 2f0 trap left hanging
+   The model's output pair took its base voltage from C3 through one internal pole, and the
+   network's 2f0 trap across BP and BN hung on 1 Gohm. The trap is capacitive at f0 and inductive
+   at 3f0 and 5f0, so the transistors' bases see C3's f0 at 0.38 to 0.58 of its size and its 3f0
+   and 5f0 at 0.80 to 0.85, where the pole passed f0 best. The model's bases are now the block's
+   BP and BN, driven through the schematic's coupling capacitors and loaded by a fitted base
+   capacitance, so the trap acts on them as on the transistors.
 
 Drive tolerance too loose for f0
    At 1% on the drive the fit left A 0.8% high at tt, which put Vos 1.7 mV high and f0 at the load

@@ -18,8 +18,9 @@ Input pair (addit_input_va)
 
    i(D1P) - i(D1N) = b · I_in · tanh(0.55 (v(INP) - v(INN)) / V_in),
 
-   where b is the share of full bias that the bias line IBIN carries (0 to 1 V) and C_D1 to VSS
-   on each side stands for the collectors and every input that loads D1.
+   where b is the share of full bias that the bias line IBIN carries (0 to 1 V). C_D1 to VSS on each
+   side stands for the collectors and every input that loads D1, and R_D1 across D1 for the core's
+   input resistance, which sets the f0 tank's width (1 Gohm, no load, unless the band fit sets it).
 
 Tripler core (addit_core_va)
    The core follows Eq. 7 of Pirbazari and Mazzanti, "E-band Frequency Sextupler with >35dB
@@ -27,25 +28,36 @@ Tripler core (addit_core_va)
    that equation replaced by the amplitude A_t for which the bias is tuned. Eq. 8 of the same
    section makes Vos proportional to A; the model allows a power law fitted to the core's own slope,
 
-   A_t = A_null · (Vos / Vos_null)^nu,   u = v(D1P, D1N) / A_t,
+   A_t = A_null · (Vos / Vos_null)^nu,   u = v(D1P, D1N) / A_t,   q = -(du/dt) / omega_0,
 
-   i(C3P) - i(C3N) = b · (Vos / Vos_fit)^mu · (I_3 (4u³ - 3u) + I_5 (16u⁵ - 20u³ + 5u))
-   + C_ft · d v(D1P, D1N)/dt.
+   i(C3P) - i(C3N) = b · [-s_3 I_3 (4u³ - 3u + T) + s_5 I_5 (16u⁵ - 20u³ + 5u)] + i_ft,
 
-   The factor (Vos / Vos_fit)^mu carries what Eq. 7 leaves out: a smaller drive steers less of the
-   tail current, so the transistors' 3f0 at C3 grows with A (as A^1.6 at tt in the tone runs at -5,
-   0 and +5 dBm of make check on commit 33934e2) even with the bias tuned.
-   It follows Vos, which tracks A, and is one at Vos_fit, the detector's Vos at the fitted drive,
-   so that it moves no figure of the core testbench.
+   T = 3 (r² - 1) ((k cos theta - 1) u + k sin theta q),   s_3 = (Vos / Vos_fit)^mu,
+   s_5 = (Vos / Vos_fit)^mu_5,
 
-   For a drive of amplitude A, 4u³ - 3u gives I_3 r³ at 3f0 and 3 I_3 r (r² - 1) at f0, with
-   r = A / A_t. The f0 term is in phase with the drive and grows with the distance of Vos from the
-   null, and the tripler's f0 suppression gamma of Section III (the ratio of its 3f0 to its f0
-   output) is r² / (3 (r² - 1)) for this term alone. The Chebyshev term in I_5 is the 5f0 line
-   that the transistors show and adds no f0 or 3f0 at r = 1. The feedthrough C_ft is the
-   base-collector coupling that the neutralizing junctions leave, in quadrature with the drive, so
-   no Vos removes it. u is bounded smoothly beyond twice A_t, where the transistors run out of tail
-   current. C_C3 on each output stands for the collectors and the output pair's input.
+   where omega_0 is 2 pi 12.5 GHz and r² = 2 <v(D1P, D1N)²> / A_t², the drive's power averaged over
+   1 ns. The factors s_3 and s_5 carry what Eq. 7 leaves out: a smaller drive steers less of the tail
+   current, so the transistors' 3f0 and 5f0 at C3 grow with A even with the bias tuned. They follow
+   Vos, which tracks A, and are one at Vos_fit, the detector's Vos at the fitted drive. The 3f0 term
+   is negative because the transistors' 3f0 at C3 is in antiphase with a positive I_3 (the core
+   testbench reads it 8 to 25 degrees from the cube of the drive, and the model with a positive I_3
+   read it 129 to 132 degrees away).
+
+   For a drive of amplitude A, 4u³ - 3u gives I_3 r³ at 3f0 and 3 I_3 (r² - 1) u at f0, with
+   r = A / A_t. That f0 grows with the distance of Vos from the null, and the tripler's f0
+   suppression gamma of Section III (the ratio of its 3f0 to its f0 output) is r² / (3 (r² - 1)) for
+   it alone. T turns that f0 by theta and scales it by k (1 unless the band fit sets it), because
+   the transistors' f0 that Vos moves is neither in phase with the drive nor tied to their 3f0: the
+   core testbench reads its direction 131 to 133 degrees from the drive at every corner. The
+   Chebyshev term in I_5 is the 5f0 line and adds no f0 or 3f0 at r = 1. The feedthrough
+
+   i_ft = C_ft omega_0 (sin phi · v(D1P, D1N) + cos phi · (d v(D1P, D1N)/dt) / omega_0)
+
+   is the base-collector coupling that the neutralizing junctions leave, a capacitance at phi = 0,
+   so no Vos removes it; it is held a quarter turn from the f0 that Vos moves, on the side where
+   the transistors' f0 floor lies (phi = theta plus 0 or pi). u is bounded smoothly beyond twice A_t,
+   where the transistors run out of tail current. C_C3 on each output stands for the core's
+   collectors.
 
 Envelope detector and bias (addit_detector_va)
    EN is read through 0.5 (1 + tanh((v(EN) - VDD / 2) / 50 mV)), and ENB is its complement. The
@@ -60,29 +72,30 @@ Envelope detector and bias (addit_detector_va)
    I_rest, is drawn by this module.
 
 Output pair (addit_output_va)
-   The pair steers its tail current into the output tank, and its bases follow C3 through one
-   pole, which stands for the coupling capacitors into the bases' own capacitance and the 2f0 trap
-   across them,
+   The pair's bases are the block's BP and BN, driven from C3 through the schematic's coupling
+   capacitors (C_c, 123 fF, the 9 um square MIM) and loaded by C_B to VSS and the 430 ohm bias leg,
+   so the network's 2f0 trap across BP and BN acts on them as it does on the transistors. The pair
+   steers its current into the output tank,
 
-   tau_out dv_B/dt = v(C3P, C3N) - v_B,   i(OUTP) - i(OUTN) = b · I_out · tanh(v_B / V_out),
+   i(OUTP) - i(OUTN) = b · I_out · tanh(v(BP, BN) / V_out),
 
    with a DC current of 9.5 mA split between the sides and C_out to VSS on each side. The 3f0 swing
-   at C3 drives the pair well into limiting, so the pair compresses the small f0 and 5f0 lines
-   that ride on it and turns part of each into the other through the 6f0 ripple of its gain. The
-   pole lowers 5f0 against f0 at the bases. Together they set the f0 and 5f0 lines at the load,
-   which are the worst spurs of the transistors at every corner.
+   at the bases drives the pair well into limiting, so its gain pulses at 6f0 and mixes the 5f0
+   line into f0 and the f0 line into 5f0; the f0 at the load is mostly that mixing, because the f0
+   left at C3 is 44 to 49 dB under 3f0.
 
 Fit
 ---
 
 The model testbench (``[[bench]] model``, ``python3 -m measure.model_bench``) fits each corner from
-that corner's block testbenches, run on the transistors with the core's extraction from signoff and
-the detector's extraction from ``make layout``, and never from DC transfer curves. Its steps:
+that corner's block testbenches, run on the transistors with the extractions of the four drawn
+blocks, and never from DC transfer curves. Its steps:
 
 1. The core testbench runs the macro at 0 dBm with the detector's own Vos and with Vos 2 mV above
    it. Its run at the detector's own Vos is the macro in the tone testbench's surroundings, with
    the same balun, load, reference, enable, record and integration, so it is also the transistor
-   tone against which the model is judged.
+   tone against which the model is judged. It also records C3 and the bases, and prints the
+   directions of the f0 that Vos moves and of the f0 that no Vos removes.
 2. The detector testbench steps the drive from -5 to +5 dBm. It gives A, Vos and 3f0 at C3 at both
    levels and the time constant of Vos, from a straight line through the logarithm of the per-period Vos
    between half the step and 3 mV from its final value.
@@ -93,24 +106,30 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
 5. The remaining parameters are turned until the model's own core and detector testbenches match
    the transistors' figures at the operating frequency. The core testbench runs on the model with
    a detector card whose Vos is the transistors' own, so that the model core is fitted where the
-   transistors' core ran. The fit has three stages, each of which stops when every figure is
-   within its tolerance:
+   transistors' core ran. The fit runs in stages, each of which stops when every figure is within
+   its tolerance or its runs are spent:
 
    a. The drive (I_in, V_in, C_D1), for at most eight runs, because every other figure moves
       with A. The phase of D1 is read within half a turn of the transistors' value, because at
       slow it lies within 2 degrees of -180.
-   b. The core (I_3, I_5, nu, mu, C_ft, Vos_null) at that drive, for at most twelve runs. I_3 and
-      I_5 are turned as the currents that flow at the fitted drive and Vos (I_3 r³ and I_5 r⁵), so
-      that a move of Vos_null or nu, which changes r there, leaves the 3f0 and 5f0 lines in place.
-   c. The output pair (I_out, V_out, tau_out), for at most ten runs of the core testbench alone.
+   b. The core (I_3, I_5, mu, nu, theta, C_ft, Vos_null), the whole capacitance at C3 and the
+      pair's base capacitance C_B, for at most fourteen runs. I_3 and I_5 are turned as the
+      currents that flow at the fitted drive and Vos (I_3 r³ and I_5 r⁵), so that a move of
+      Vos_null or nu, which changes r there, leaves the 3f0 and 5f0 lines in place. The
+      capacitance at C3 is turned as the whole that C3 sees, C_C3 and the bases through the
+      coupling capacitors in series, so that a move of C_B leaves C3 tuned.
+   c. The output pair (I_out, V_out, C_out), for at most ten runs of the core testbench alone.
+   d. Stages b and c again, for at most six runs each, to take up what each moved of the other's
+      figures.
 
    In stages a and b each parameter moves its own figure by a secant step. In stage c every
    figure follows all three parameters, so the first run is followed by one run with each
    parameter moved by half its largest step, and the Jacobian taken from them is solved for all
    three together (Newton steps, with Broyden's update after each run). fit_residual prints the
-   largest error over its tolerance, and the row model_fit holds it to 1.
+   largest error over its tolerance of every figure, read from one more run of the core and
+   detector testbenches with the final parameters, and the row model_fit holds it to 1.
 
-.. list-table:: Parameters
+.. list-table:: Parameters of the centre fit (make check)
    :header-rows: 1
 
    * - Parameter
@@ -141,6 +160,10 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
      - change of f0 at C3 per mV of Vos, over 3f0 at C3
      - core
      - 2%
+   * - theta
+     - direction of the f0 at C3 that Vos moves, against the drive
+     - core
+     - 2 degrees
    * - mu
      - 3f0 at C3 at +5 dBm over 3f0 at C3 at -5 dBm
      - detector
@@ -153,6 +176,14 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
      - Vos of the f0 null
      - core
      - 0.3 mV
+   * - C_C3 (with C_B)
+     - phase of 3f0 at C3 against the cube of the drive
+     - core
+     - 2 degrees
+   * - C_B
+     - 3f0 at the bases over 3f0 at C3
+     - core
+     - 0.5%
    * - I_out
      - 3f0 at the output over 3f0 at C3
      - core
@@ -161,7 +192,7 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
      - gain of the output pair at f0 over its gain at 3f0
      - core
      - 2%
-   * - tau_out
+   * - C_out
      - gain of the output pair at 5f0 over its gain at f0
      - core
      - 0.3 dB
@@ -185,27 +216,52 @@ the detector's extraction from ``make layout``, and never from DC transfer curve
 A is held to 0.2% because the detector's line turns 1% of A into about 2.5 mV of Vos, which moves
 f0 at the load by 1 to 2 dB this close to the null. The gains of the output pair are the ratios of
 the lines at the load to the lines at C3 in the core testbench's run at the detector's own Vos, at
-f0, 3f0 and 5f0.
+f0, 3f0 and 5f0. R_D1, k and mu_5 keep their neutral values in this fit.
 
-C_C3 (60 fF) and C_out (97 fF) are not fitted. C_out follows the drawn output block, whose tracks
-add about 19 fF to each output against the 5 fF wire load of its schematic, while LOUT fell from
-105 to 100 pH. The phases at C3 and at the output are not held, because the transistors' core and
-output pair add a delay that a capacitance would only mistune. The phase of the f0 and 5f0 lines
-at C3 against 3f0 (the angle of the product of the f0 and 5f0 phasors over the square of the 3f0
-phasor) sets whether the output pair's mixing adds to each line or takes from it, and the model's
-sits 110 to 130 degrees from the transistors' at every corner. V_out and tau_out take up that
-difference at 0 dBm, so they are fitted values rather than readings of the circuit.
+Band and drive fit (make model-sweep)
+-------------------------------------
 
-That no longer holds at every corner. With the core's Nx=3 neutralizers the f0 left at C3 is 44
-to 49 dB under 3f0, so the f0 at the load comes mostly from the output pair's mixing of the other
-lines rather than from the f0 at C3. The transistors' ratio of f0 at the load to f0 at C3 is then
--13.0, -21.3 and +1.1 dB at tt, slow and fast, which the model's pair, a gain on the f0 at C3 with
-its mixing at the wrong phase, cannot follow. C_C3 turns the model's 3f0 phase at C3, and it was
-set where the output stage of the fit converges at tt. With 71 fF that stage stopped at a residual
-of 24 at tt, and with 60, 64 and 67 fF at 0.71, 0.58 and 8.0, but with 60 and 64 fF it stopped at
-7.5 to 41 at slow and fast, and the model's HRR to f0 missed the transistors' by 4.4 to 7.5 dB there
-(hand runs of the model testbench on copies of commit 4fbd96e). The model's agreement at slow and
-fast stands in signoff/pending, with the attempts in doc/attempts/model_agreement.rst.
+``make model-sweep`` fits the model again at each corner (measure.model_bench with the core
+testbench's runs at the band's edges), from the model testbench's own transistor runs and four more
+runs of the core testbench on the transistors: at 11.7 and 13.3 GHz at 0 dBm (lo and hi) and at -5
+and +5 dBm at 12.5 GHz (weak and strong). The model's core testbench runs at the same four points
+with its Vos held at the transistors' Vos of each. It starts from the centre fit's parameters, drops
+one of its figures (the phase of D1) and adds four; two parameters follow another figure than in
+the centre fit and three are new:
+
+.. list-table:: Parameters that the band and drive fit turns differently
+   :header-rows: 1
+
+   * - Parameter
+     - Fitted to
+     - Tolerance
+   * - C_D1
+     - A at hi over A at lo, in place of the phase of D1
+     - 0.3%
+   * - R_D1
+     - the geometric mean of A at lo and hi over A at 12.5 GHz
+     - 0.3%
+   * - nu
+     - the f0 null's Vos at strong over that at weak, in place of the f0 slope
+     - 0.2%
+   * - k
+     - change of f0 at C3 per mV of Vos, over 3f0 at C3 (the centre fit's figure of nu)
+     - 2%
+   * - mu_5
+     - 5f0 at C3 at strong over 5f0 at C3 at weak
+     - 3%
+
+The drive's four figures each follow all four of its parameters, so that stage takes Newton steps
+on a probed Jacobian, as the output pair's stage does. The 3f0 at C3 and the output pair's 3f0
+gain at lo and hi, and the pair's 3f0 gain at weak over its gain at strong, are printed in fit.json
+but not fitted: the tanks' inductors and traps are the network's, the model's capacitances at C3
+and at the output are set by the 3f0 phase and the pair's 5f0 gain at 12.5 GHz, and the pair's
+tanh compresses as the fit at 0 dBm leaves it. Knobs for the output tank's band and the pair's
+compression were tried in hand runs and left out, because the pair's stage then stopped at
+residuals of 6 to 34 at tt and fast.
+
+The held-out points (12.1 and 12.9 GHz, -10 and +8 dBm) are read by no fit; doc/model-sweep.rst
+compares the model with the transistors at every fitted and held-out point.
 
 The fitted cards are written beside each run as addit_model_params.spice, with fit.json holding the
 transistors' figures, the model's figures at the end of the fit and the residual.

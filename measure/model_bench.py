@@ -1,6 +1,7 @@
 """Model testbench: fits the Verilog-A model from the block testbenches at one corner, then runs the
 model and the transistor macro in the tone testbench and prints how far they part."""
 
+import concurrent.futures
 import json
 import math
 import os
@@ -214,11 +215,12 @@ def transistor_targets(runner, edges=False):
     return core, transistor, step, tau_envelope, (tau_bias, seed)
 
 
-def fit(runner, core, step, tau_envelope, start):
+def fit(runner, core, step, tau_envelope, start, begin=None):
     """Model parameters of this corner: the detector and bias directly from the records, the rest by
     matching the model's core and detector testbenches to the transistors'. When `core` holds the
     core testbench's runs at the band's edges and the drive's ends, the band and drive fit of make
-    model-sweep turns the tanks, the null's track and the 5f0 current to them as well."""
+    model-sweep turns the tanks, the null's track and the 5f0 current to them as well. `begin` holds
+    the parameters of an earlier fit of the same corner, from which the knobs start."""
     line = detector_line([(step["a_low_v"], step["vos_low_mv"] * 1e-3), (core["a_d1_v"], core["vos_mv"] * 1e-3),
                           (step["a_high_v"], step["vos_high_mv"] * 1e-3)])
     constants = {"core": {"a_null": core["a_d1_v"], "vos_fit": core["vos_mv"] * 1e-3},
@@ -268,11 +270,25 @@ def fit(runner, core, step, tau_envelope, start):
         knobs["slope_ratio"] = Knob("core.k_slope", 1.0, core["slope_ratio"], low=0.05, high=20)
         knobs["fifth_ratio"] = Knob("core.mu_fifth", START["core"]["mu"], wanted["fifth_ratio"], slope=0.5,
                                     low=0, high=12)
-        knobs["out_drive_db"] = Knob("output.g_linear", 2e-3, wanted["out_drive_db"], kind="linear", slope=-50.0,
-                                     low=0, high=0.2, largest=0.01)
         drive = ["a_d1_v", "a_ratio", "a_band", "a_edges"]
         core_stage += ["null_ratio", "fifth_ratio"]
-        pair.append("out_drive_db")
+
+    if begin:
+        for knob in knobs.values():
+            block, name = knob.name.split(".")
+            earlier = begin[block]
+            if name == "c3_total":
+                pair_card = begin["output"]
+                coupling = pair_card.get("c_couple", COUPLING)
+                value = earlier["c_c3"] + coupling * pair_card["c_base"] / (coupling + pair_card["c_base"])
+            elif name in ("third_at_fit", "fifth_at_fit"):
+                ratio = (earlier["vos_null"] / (core["vos_mv"] * 1e-3)) ** earlier["nu"]
+                value = earlier["i_third"] * ratio ** 3 if name == "third_at_fit" else earlier["i_fifth"] * ratio ** 5
+            elif name in earlier:
+                value = earlier[name]
+            else:
+                continue
+            knob.move(knob._map(value))
 
     # the drive is held to 0.2% because the detector turns 1% of it into about 2.5 mV of Vos, which
     # moves f0 at the output by 1 to 2 dB near the null
@@ -280,8 +296,7 @@ def fit(runner, core, step, tau_envelope, start):
     tolerance.update({"a_d1_v": 0.002, "a_ratio": 0.003, "d1_deg": 1.0, "core_null_mv": 0.3, "slope_ratio": 0.02,
                       "floor_mv": 0.03, "c3_f5_mv": 0.02, "out_gain_ratio": 0.02, "out_fifth_db": 0.3,
                       "c3_f3_deg": 2.0, "base_f3_ratio": 0.005, "f0_slope_deg": 2.0, "third_ratio_log": 0.02,
-                      "a_band": 0.003, "a_edges": 0.003, "null_ratio": 0.002, "fifth_ratio": 0.03,
-                      "out_drive_db": 0.1})
+                      "a_band": 0.003, "a_edges": 0.003, "null_ratio": 0.002, "fifth_ratio": 0.03})
     state = {"count": 0, "done": {}}
     # the f0 that no Vos removes lies a quarter turn from the f0 that Vos moves; the model's
     # feedthrough leads its slope at phi_feed = theta_slope and lags it half a turn further on
@@ -334,17 +349,27 @@ def fit(runner, core, step, tau_envelope, start):
         cards, held_cards = runner.folder / f"{name}.spice", runner.folder / f"{name}_held.spice"
         cards.write_text(model_cards(parameters, constants))
         held_cards.write_text(model_cards(parameters, held_at(core["vos_mv"])))
-        model, _ = core_figures(runner.run(f"{name}_core", "core_block.sp", held_cards))
+        # the runs of one trial are independent; with the band's edges make model-sweep runs them
+        # side by side, one ngspice thread each, while make check runs them one after another
+        runs = {"core": (f"{name}_core", "core_block.sp", held_cards, None)}
+        for edge in EDGES if edges else ():
+            edge_cards = runner.folder / f"{name}_held_{edge}.spice"
+            edge_cards.write_text(model_cards(parameters, held_at(edges[edge]["vos_mv"])))
+            runs[edge] = (f"{name}_{edge}", "core_block.sp", edge_cards, EDGES[edge])
+        if detector_run:
+            runs["detector"] = (f"{name}_detector", "detector_block.sp", cards, None)
         if edges:
-            found = {}
-            for edge in EDGES:
-                edge_cards = runner.folder / f"{name}_held_{edge}.spice"
-                edge_cards.write_text(model_cards(parameters, held_at(edges[edge]["vos_mv"])))
-                found[edge] = core_figures(runner.run(f"{name}_{edge}", "core_block.sp", edge_cards, EDGES[edge]))[0]
+            with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+                folders = dict(zip(runs, pool.map(lambda job: runner.run(*job), runs.values())))
+        else:
+            folders = {label: runner.run(*job) for label, job in runs.items()}
+        model, _ = core_figures(folders["core"])
+        if edges:
+            found = {edge: core_figures(folders[edge])[0] for edge in EDGES}
             model["edges"] = found
             model.update(edge_figures(model, found))
         if detector_run:
-            folder = runner.run(f"{name}_detector", "detector_block.sp", cards)
+            folder = folders["detector"]
             steps = detector.measure(folder / "detector.txt")
             time, record = read_record(folder / "detector.txt", ["c3p", "c3n"])
             model["third_ratio_log"] = math.log(third_ratio(time, record))

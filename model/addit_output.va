@@ -17,9 +17,6 @@ module addit_output_va(vdd, vss, c3p, c3n, outp, outn, bp, bn, ibo, enb);
     parameter real i_limit = 17e-3 from (0:inf);
     parameter real v_limit = 0.25 from (0:inf);
     parameter real c_base = 40e-15 from [0:inf);
-    // the share of the drive that the pair passes without limiting: the resistor tail lets the
-    // pair's current rise with the drive, so the transistors compress less than a tanh
-    parameter real g_linear = 0 from [0:inf);
 
     real on, signal;
 
@@ -31,7 +28,7 @@ module addit_output_va(vdd, vss, c3p, c3n, outp, outn, bp, bn, ibo, enb);
         I(bp, vss) <+ ddt(c_base * V(bp, vss)) + V(bp, vss) / r_base;
         I(bn, vss) <+ ddt(c_base * V(bn, vss)) + V(bn, vss) / r_base;
 
-        signal = i_limit * tanh(V(bp, bn) / v_limit) + g_linear * V(bp, bn);
+        signal = i_limit * tanh(V(bp, bn) / v_limit);
         I(outp, vss) <+ on * (i_bias + signal) / 2;
         I(outn, vss) <+ on * (i_bias - signal) / 2;
         I(outp, vss) <+ ddt(c_out * V(outp, vss));

@@ -101,7 +101,13 @@ def refit(corner, fit_folder):
         if not target.exists():
             shutil.copytree(fit_folder / "transistor" / name, target)
     core, transistor, step, tau_envelope, start = model_bench.transistor_targets(runner, edges=True)
-    parameters, constants, fitted, residual, count = model_bench.fit(runner, core, step, tau_envelope, start)
+    # it starts from the centre fit of the same corner, which the model testbench wrote beside its runs
+    try:
+        begin = json.loads((fit_folder / "fit.json").read_text())["parameters"]
+    except (OSError, ValueError, KeyError) as error:
+        raise MeasurementError(f"{fit_folder / 'fit.json'}: no parameters of the centre fit ({error})") from error
+    parameters, constants, fitted, residual, count = model_bench.fit(runner, core, step, tau_envelope, start,
+                                                                     begin)
     model_bench.finish(runner, parameters, constants, transistor, core, step, tau_envelope, start, fitted,
                        residual, count, (0,), supply_of(header))
     return {"residual": residual, "worst_figure": fitted["worst_figure"], "runs": count}

@@ -41,3 +41,50 @@ f0 at the load is no longer a gain on the f0 at C3 (doc/model.rst). Each attempt
 
 C_C3 is left at 60 fF, the value with the smaller miss at slow and fast, and both rows stand in
 signoff/pending with the figures of the last ``signoff run``.
+
+Change of design
+----------------
+
+After the three attempts the records were read again, line by line at C3, at the output pair's
+bases and at the load (hand runs of the core testbench recording C3 and the bases, on the
+transistors and on the model fitted on commit 4ebcd0f). The model's 3f0 at C3 sat 107 to 121
+degrees from the transistors' against the cube of the drive, its f0 at C3 in nearly the opposite
+direction to theirs, and its 5f0 within 6 degrees. The model's 3f0 current had the opposite sign
+to the transistors', and its C3 tank was tuned high; its output pair's bases were an internal pole
+with the network's 2f0 trap left hanging, so its base drive fell with frequency where the
+transistors' is lowest at f0 (the trap is capacitive there). Each attempt below is a hand run of
+the fit (measure.model_bench's fit and a model tone run at 0 dBm) at the three corners, on the
+transistor runs of the model testbench of ``make model-sweep`` on commit 4ebcd0f with a core
+testbench run that records C3 and the bases on the working tree of commit 1df372e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Attempt
+     - Change
+     - Result
+     - Why it fell short
+   * - 4
+     - The 3f0 term's sign turned, and C_C3 fitted to the phase of 3f0 at C3 against the cube of
+       the drive (C_C3 moved to 85 fF at tt).
+     - HRR to f0 within 2.0, 3.4 and 2.6 dB at tt, slow and fast; residuals 0.97, 33 and 6.1.
+     - The output pair's stage could not reach the transistors' f0 gain at slow (-15.4 dB against
+       -21.3 dB).
+   * - 5
+     - The pair's bases made the block's BP and BN, driven through the schematic's 123 fF coupling
+       capacitors, so that the 2f0 trap acts on them; the base capacitance fitted to 3f0 at the
+       bases over 3f0 at C3, C_out to the pair's 5f0 gain, the capacitance at C3 turned as the
+       whole that C3 sees, and stages b and c run twice.
+     - Residuals 0.93, 6.6 and 0.43; HRR to f0 within 0.5, 0.7 and 1.4 dB, P3f0 within 0.06,
+       0.46 and 0.02 dB.
+     - At slow the pair's stage stopped at -19.7 dB of f0 gain against -21.3 dB: the model's f0
+       at C3 still lay 40 to 120 degrees from the transistors', so its direct f0 and its mixing
+       did not cancel as the transistors' do.
+   * - 6
+     - The f0 that Vos moves turned by a fitted angle theta (its direction against the drive,
+       which the core testbench now prints: -131 to -133 degrees at every corner), with the
+       feedthrough held a quarter turn from it on the transistors' side.
+     - Residuals 0.91, 0.46 and 0.85; HRR to f0 within 0.41, 1.19 and 1.39 dB; worst-spur HRR
+       within 0.02, 0.18 and 0.45 dB; P3f0 within 0.04, 0.01 and 0.01 dB.
+     - Met at every corner in the hand runs; the signoff runs are in doc/model.rst and the README.
