@@ -93,8 +93,10 @@ Other targets: `make wake` prints the wake-up settling time at a corner, `make l
 four blocks with their gdstk scripts into build/layout and extracts each, `make pictures` redraws
 their pictures in doc/,
 `make model` compiles the Verilog-A model of the four blocks into build/, `make model-sweep` fits
-the model at every corner and sweeps it over input power (-10 to +8 dBm) and frequency (11 to
-14 GHz) with a wake-up, beside transistor points (build/model-sweep, doc/model-sweep.rst),
+the model at every corner at 12.5 GHz and then to the band's edges and the drive's ends, sweeps it
+over input power (-10 to +8 dBm) and frequency (11 to 14 GHz) with a wake-up, and runs the
+transistor macro at the fitted and held-out points beside it (build/model-sweep,
+doc/model-sweep.rst; outside CI, about an hour on 8 cores),
 `make datasheet` writes doc/datasheet.rst and its plots from the last `signoff run` and the last
 model sweep, `make blocks` runs the four block testbenches at every corner (signoff run skips those
 that no row names), `make crossings` runs the block testbenches and a tone at the crossings of the
