@@ -5,7 +5,7 @@
 module addit_core_va(vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, enb);
     inout vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, enb;
     electrical vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, enb;
-    electrical power;
+    electrical power, quad;
 
     // null of f0 and the detector's own Vos at the same drive, from the core testbench
     parameter real a_null = 0.75 from (0:inf);
@@ -35,7 +35,12 @@ module addit_core_va(vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, e
         on = V(ibc, vss);
         drive = V(d1p, d1n);
         omega = 2 * `M_PI * f_design;
-        quadrature = -ddt(drive) / omega;
+
+        // the drive's quadrature, -(d drive/dt) / omega, on a node of its own (1 ohm to a current
+        // of that size), so that no time derivative sits inside the nonlinear terms below
+        I(quad) <+ V(quad);
+        I(quad) <+ ddt(drive) / omega;
+        quadrature = V(quad);
 
         // amplitude the bias is tuned for, A = a_null (Vos / vos_null)^nu, with a 1 mV knee at zero
         vos = 0.5 * (V(vb1, vb2) + sqrt(V(vb1, vb2) * V(vb1, vb2) + 1e-6));
@@ -50,11 +55,14 @@ module addit_core_va(vdd, vss, d1p, d1n, vb1, vb2, c3p, c3n, tail, tailb, ibc, e
         u = drive / a_tuned;
         u = u / pow(1 + pow(u / 2, 10), 0.1);
         q = quadrature / a_tuned;
+        q = q / pow(1 + pow(q / 2, 10), 0.1);
 
-        // r^2 = (A / a_tuned)^2 from the drive's mean power, 2 <drive^2> = A^2
+        // r^2 = (A / a_tuned)^2 from the drive's mean power, 2 <drive^2> = A^2, bounded as u is, so
+        // that a drive with the bias still off (a_tuned near zero) stays finite
         I(power) <+ V(power) - drive * drive;
         I(power) <+ ddt(tau_power * V(power));
         r2 = 2 * V(power) / (a_tuned * a_tuned);
+        r2 = r2 / pow(1 + pow(r2 / 4, 10), 0.1);
 
         // Chebyshev terms: third gives cos 3x and fifth cos 5x for u = cos x. The f0 that third
         // leaves off the null, 3 (r^2 - 1) u, is turned by theta_slope and scaled by k_slope,
