@@ -543,3 +543,23 @@ Model detector stuck at zero bias beside transistor cells
    met in a hand experiment while fitting the output pair, where the detector module was replaced
    by fixed sources; the model testbench's own decks run either all four model blocks or all four
    transistor blocks.
+
+Band fit's output knobs stopped the pair's stage
+   The first cut of the band and drive fit also turned C_out to the output pair's 3f0 gain at
+   11.7 GHz over 13.3 GHz and a linear share G_lin of the pair's drive to its compression between
+   -5 and +5 dBm. Both moved the pair's other figures as much as their own, so the pair's Newton
+   stage jumped between runs: with G_lin turned inside the stage the fit stopped at residuals of
+   5.6 at tt and 9.0 at fast, and with G_lin turned alone after the stage at 34 and 33, where the
+   compression stage's best run took the 3f0 gain 3 dB off (hand runs of the band fit on the
+   working tree of commit 2966779). Both knobs were left out; the two figures are printed and the
+   comparison of make model-sweep shows what they cost at the band's edges and the drive's ends.
+
+Model's wake-up stopped at its first step
+   The first sweep of the new model (make model-sweep on commit e153915) failed the model's wake
+   run at every corner, with a time step too small 5 to 21 fs after the start on an implicit
+   equation of the core, and a model tone run at slow and 13.4 GHz ran for 16 minutes before it
+   was stopped. The core took the derivative of its drive inside its nonlinear terms, and with the
+   bias off the tuned amplitude is near zero, so r² and q grew without bound. The drive's
+   quadrature is now a node of the core module and r² and q are bounded as u is; the wake runs at
+   tt and slow and the tone at slow and 13.4 GHz then finished in 3 to 9 seconds (hand runs with
+   that sweep's cards).

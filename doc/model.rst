@@ -55,8 +55,10 @@ Tripler core (addit_core_va)
 
    is the base-collector coupling that the neutralizing junctions leave, a capacitance at phi = 0,
    so no Vos removes it; it is held a quarter turn from the f0 that Vos moves, on the side where
-   the transistors' f0 floor lies (phi = theta plus 0 or pi). u is bounded smoothly beyond twice A_t,
-   where the transistors run out of tail current. C_C3 on each output stands for the core's
+   the transistors' f0 floor lies (phi = theta plus 0 or pi). u and q are bounded smoothly beyond twice A_t,
+   where the transistors run out of tail current, and r² beyond four, so that a drive with the bias
+   still off stays finite. The quadrature q is a node of the module (1 ohm carrying the drive's
+   derivative over omega_0), so that no time derivative sits inside a nonlinear term. C_C3 on each output stands for the core's
    collectors.
 
 Envelope detector and bias (addit_detector_va)
