@@ -183,7 +183,7 @@ def report(run, comparison, fits, sweeps, t_wake, failures):
         f"Every figure on this page comes from one run of ``{COMMAND}`` on commit {run['commit']}, started "
         f"{run['started']} and finished {run['made']}, on {run['jobs']} cores: {run['wall_minutes']:.1f} minutes "
         f"wall and {run['cpu_minutes']:.1f} CPU minutes ({run['cpu_by_part']['fit+transistor']:.1f} for the model "
-        "testbench's fit at 12.5 GHz and 0 dBm and the transistor runs, which ran side by side, "
+        "testbench's fit at 12.5 GHz and 0 dBm and the transistor runs, "
         f"{run['cpu_by_part']['refit']:.1f} for the band and drive fit and {run['cpu_by_part']['model']:.1f} for "
         "the model's sweeps).",
         "",
@@ -309,8 +309,7 @@ def main():
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         return usage.ru_utime + usage.ru_stime
 
-    # the centre fit at every corner, by the model testbench itself, one core a corner; the
-    # transistor runs start beside it once signoff has written the corners' headers
+    # the centre fit at every corner, by the model testbench itself, one core a corner
     before = children()
     fit = OUT / "fit"
     fit_cores = min(len(CORNERS), jobs_allowed)
@@ -339,10 +338,12 @@ def main():
         for name, parameters in EDGES.items():
             jobs.append((("edge", corner, name), edge_runner.run, (f"transistor/core_{name}", "core_block.sp",
                                                                     None, parameters)))
-    transistor_results = pool_run(jobs, max(jobs_allowed - fit_cores, 1), failures)
+    # signoff stops a testbench command after 30 minutes, so the centre fit runs alone on its cores
+    # before the transistor runs start
     status = fitting.wait()
     if status != 0:
         failures.append(f"signoff sim of the model testbench exited with {status}")
+    transistor_results = pool_run(jobs, jobs_allowed, failures)
     cpu["fit+transistor"] = children() - before
 
     # the band and drive fit, one corner a core
