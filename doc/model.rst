@@ -268,9 +268,11 @@ compares the model with the transistors at every fitted and held-out point.
 The fitted cards are written beside each run as addit_model_params.spice, with fit.json holding the
 transistors' figures, the model's figures at the end of the fit and the residual.
 
-The fitted values of the ``signoff sim`` run of the model testbench at the three corners on commit
-438a038 (build/sim/model1) follow. The fit took 13, 15 and 14 model runs at tt, slow and fast and
-left residuals of 0.53, 0.57 and 0.80.
+The fitted values of the model testbench in the ``make check`` run of ``.ci/run`` on a clean clone
+of commit 9efb4ba follow. The fit took 19, 21 and 22 model runs at tt, slow and fast and left
+residuals of 0.92, 0.47 and 0.88. R_D1, k and mu_5 keep their neutral values (1 Gohm, 1 and mu).
+The band and drive fit's cards are written by make model-sweep beside its runs
+(build/model-sweep/refit/CORNER/addit_model_params.spice).
 
 .. list-table:: Fitted parameters
    :header-rows: 1
@@ -281,115 +283,130 @@ left residuals of 0.53, 0.57 and 0.80.
      - fast
      - Unit
    * - I_in
-     - 5.842
-     - 5.827
-     - 5.927
+     - 5.853
+     - 5.834
+     - 5.920
      - mA
    * - V_in
-     - 148.5
-     - 147.6
-     - 154.3
+     - 150.7
+     - 149.8
+     - 156.8
      - mV
    * - C_D1
-     - 145.3
-     - 153.7
-     - 136.2
+     - 144.0
+     - 152.0
+     - 135.6
      - fF
    * - I_3
-     - 1.508
-     - 1.447
-     - 1.230
+     - 2.174
+     - 2.186
+     - 1.849
      - mA
    * - I_5
-     - 0.2575
-     - 0.2872
-     - 0.1782
+     - 0.3589
+     - 0.3938
+     - 0.2954
      - mA
    * - nu
-     - 1.326
-     - 1.290
-     - 1.482
+     - 1.351
+     - 1.356
+     - 1.479
      - 
+   * - theta
+     - 2.5
+     - 2.7
+     - 1.9
+     - degree
    * - mu
-     - 2.869
-     - 2.977
-     - 3.214
+     - 1.759
+     - 1.518
+     - 2.013
      - 
    * - C_ft
-     - 1.440
-     - 1.459
-     - 1.197
+     - 0.256
+     - 0.379
+     - 0.190
      - fF
-   * - A_null
-     - 0.9279
-     - 0.9570
-     - 0.8216
-     - V
    * - Vos_null
-     - 266.9
-     - 275.9
-     - 236.2
+     - 265.4
+     - 276.2
+     - 235.7
      - mV
-   * - Vos_fit
-     - 271.7
-     - 280.7
-     - 238.8
-     - mV
-   * - A_0
-     - 0.9279
-     - 0.9570
-     - 0.8216
-     - V
-   * - Vos_0
-     - 271.7
-     - 280.7
-     - 238.8
-     - mV
-   * - k_1
-     - 274.4
-     - 284.7
-     - 259.2
-     - mV/V
-   * - k_2
-     - -89.52
-     - -103.1
-     - -54.41
-     - mV/V²
-   * - tau_e
-     - 0.9551
-     - 1.190
-     - 0.8868
-     - ns
-   * - tau_b
-     - 0.7424
-     - 0.8245
-     - 0.6833
-     - ns
-   * - s
-     - 0.000528
-     - 0.000672
-     - 0.000691
-     - 
-   * - I_rest
-     - 0.1026
-     - -1.378
-     - 1.506
-     - mA
+   * - C_C3
+     - 69.3
+     - 74.0
+     - 64.5
+     - fF
+   * - C_B
+     - 51.6
+     - 48.6
+     - 55.4
+     - fF
    * - I_out
-     - 12.37
-     - 11.14
-     - 19.71
+     - 10.78
+     - 10.60
+     - 11.11
      - mA
    * - V_out
-     - 170.3
-     - 197.7
-     - 223.4
+     - 140.5
+     - 189.9
+     - 132.3
      - mV
-   * - tau_out
-     - 3.838
-     - 2.200
-     - 5.883
-     - ps
+   * - C_out
+     - 63.6
+     - 118.9
+     - 80.0
+     - fF
+   * - A_null
+     - 0.9172
+     - 0.9517
+     - 0.8119
+     - V
+   * - Vos_fit
+     - 268.6
+     - 279.1
+     - 236.1
+     - mV
+   * - A_0
+     - 0.9172
+     - 0.9517
+     - 0.8119
+     - V
+   * - Vos_0
+     - 268.6
+     - 279.1
+     - 236.1
+     - mV
+   * - k_1
+     - 275.0
+     - 285.1
+     - 259.1
+     - mV/V
+   * - k_2
+     - -87.27
+     - -100.23
+     - -52.09
+     - mV/V²
+   * - tau_e
+     - 0.963
+     - 1.178
+     - 0.923
+     - ns
+   * - tau_b
+     - 0.765
+     - 0.587
+     - 0.766
+     - ns
+   * - s
+     - 0.000636
+     - 1.78e-05
+     - 0.00164
+     - 
+   * - I_rest
+     - 1.597
+     - -0.212
+     - 2.828
+     - mA
 
 Comparison
 ----------
@@ -404,7 +421,7 @@ is read from the last 16 periods of a 20 ns record, and its change over the last
 the model's and the transistors', is held by model_settled (HRR to f0, 1 dB), model_hrr_settled and
 model_p3f0_settled (0.3 dB), and model_range_settled (0.3 dB, the model from -5 to +5 dBm).
 
-.. list-table:: Model against transistors at 0 dBm and 12.5 GHz (build/sim/model1, commit 438a038)
+.. list-table:: Model against transistors at 0 dBm and 12.5 GHz (make check in .ci/run, commit 9efb4ba)
    :header-rows: 1
 
    * - Figure
@@ -412,55 +429,46 @@ model_p3f0_settled (0.3 dB), and model_range_settled (0.3 dB, the model from -5 
      - slow
      - fast
    * - HRR to f0, model (dB)
-     - 43.92
-     - 44.33
-     - 44.70
+     - 52.92
+     - 61.19
+     - 49.80
    * - HRR to f0, transistors (dB)
-     - 43.38
-     - 44.64
-     - 44.05
+     - 53.32
+     - 60.05
+     - 51.18
    * - Worst-spur HRR, model (dB)
-     - 42.97
-     - 39.67
-     - 42.00
+     - 42.59
+     - 39.41
+     - 41.56
    * - Worst-spur HRR, transistors (dB)
-     - 42.63
-     - 39.40
-     - 41.77
+     - 42.62
+     - 39.23
+     - 42.00
    * - P3f0, model (dBm)
-     - -1.25
-     - -2.34
-     - -0.94
+     - -1.67
+     - -3.10
+     - -1.32
    * - P3f0, transistors (dBm)
-     - -1.26
-     - -2.37
-     - -1.00
+     - -1.63
+     - -3.11
+     - -1.31
    * - Worst HRR of the model, -5 to +5 dBm (dB)
-     - 35.77
-     - 35.98
-     - 31.81
+     - 35.15
+     - 31.86
+     - 34.55
 
 The worst spur is 5f0 for the model and for the transistors at every corner. The model's worst HRR
-over the input range falls at -5 dBm at tt and fast, where f0 limits it (4.97 and 7.12 mV at the
-load against 2.47 and 2.34 mV at 0 dBm). The stretch row model_hrr_range judges tt alone, where it
-is met with 35.77 dB. The model testbench took 6.1 to 6.3 minutes a corner in that run, one ngspice
-run at a time, and 17.8 CPU minutes for the three corners. The transistor runs of the block
-testbenches took 4.7 to 4.9 minutes of each corner and the model's fit and tone runs 1.4 minutes.
+over -5 to +5 dBm falls at -5 dBm at every corner (35.15, 31.86 and 34.55 dB), where its f0
+grows; the stretch row model_hrr_range judges tt alone. The transistors' own figures over the drive
+and band are in doc/model-sweep.rst beside the band and drive fit.
 
 Limits
 ------
 
-The fit holds drives from -5 to +5 dBm at 12.5 GHz. The output pair is fitted at 0 dBm alone, and
-away from it its mixing of f0 and 5f0 follows the model's phases at C3 rather than the
-transistors'. At -5 dBm the model's P3f0 stays within 0.5 dB of the transistors' (-3.31 against
--3.19 dBm at tt, -4.38 against -4.38 dBm at slow, -4.15 against -3.70 dBm at fast), but its f0 at
-the load grows to 4.3 to 7.1 mV where the transistors' stays at 1.2 to 1.4 mV. Its HRR there is
-limited by f0 and reads 35.77, 35.98 and 31.81 dB against the transistors' 39.17, 36.11 and
-39.22 dB, which 5f0 limits (transistor tone runs of the faults check on commit 438a038 in
-build/signoff/faults). The capacitance at C3 is not fitted either, and the current scale (Vos / Vos_fit)^mu
-turns the few mV by which the model's Vos differs off the fitted drive into several dB of 3f0.
-The band figures of Model sweeps come from make model-sweep on commit ecb59aa, before the input,
-output and detector stages changed, and have not been repeated on this circuit. There the model's
-drive at D1 followed the transistors' within 0.03 V across the band, but its P3f0 parted from
-theirs by up to 5.5 dB at 11.7 GHz and 3.8 dB at 13.3 GHz, following its 3f0 at C3. Model curves
-away from 12.5 GHz and outside -5 to +5 dBm are read with that in mind.
+The centre fit holds drives from -5 to +5 dBm at 12.5 GHz, and the output pair is fitted at 0 dBm
+alone, so its compression over the drive and its output tank across the band are the tanh's and
+the fitted capacitance's own. The band and drive fit of make model-sweep holds A at D1, the f0
+null's track and the 5f0 current's rise at the band's edges and the drive's ends, and leaves the
+output pair as the centre fit does (Band and drive fit above). doc/model-sweep.rst gives the model
+against the transistors at the fitted and held-out points with every miss; model curves outside
+11.7 to 13.3 GHz and -10 to +8 dBm are extrapolations.
