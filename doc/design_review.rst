@@ -396,7 +396,11 @@ detector testbenches on commit 19c3461 unless another run is named.
        blocks a tone run at tt takes 113 CPU-seconds against 100 before the input and output blocks
        were drawn (the two runs side by side on one machine), and the model testbench about 10
        CPU-minutes a corner, because its fit runs to its cap at slow and fast. ``make check`` on
-       commit d8c1d59 took 212 CPU-minutes alone on the machine, over the 170 aimed at.
+       commit d8c1d59 took 212 CPU-minutes alone on the machine, over the 170 aimed at. The model's
+       band and drive fit runs in ``make model-sweep`` outside CI; with it the model testbench's fit
+       takes 19 to 22 model runs a corner against 30 at its cap before, and ``make check`` on commit
+       9efb4ba took 213 CPU-minutes (.ci/run on a clean clone, with make model-sweep beside it),
+       so it did not grow.
      - the closing notes' CPU times; tone_settled, tone_range_settled, tone_mismatch_settled
    * - 38
      - The draft's held-out points for the model included 11.7 and 13.3 GHz, which the same part
@@ -405,7 +409,9 @@ detector testbenches on commit 19c3461 unless another run is named.
      - The band and drive fit of ``make model-sweep`` reads the core testbench at 11.7 and
        13.3 GHz and at -5 and +5 dBm beside 12.5 GHz and 0 dBm, and no fit reads 12.1 or 12.9 GHz
        or -10 or +8 dBm. The sweep runs the transistor macro at all nine points of each corner and
-       marks each point fitted or held out in its comparison table, with each miss listed.
+       marks each point fitted or held out in its comparison table, with each miss listed. On
+       commit 55671d9 10 of the 12 held-out points lie within 1 dB on P3f0 and 3 dB on HRR; at
+       -10 dBm the model's P3f0 reads 3.0 dB (tt) and 4.0 dB (fast) above the transistors'.
      - make model-sweep's comparison table (doc/model-sweep.rst)
    * - 39
      - The draft quoted sample 4 for the mismatch run, while the failing sample was 11, whose 2f0

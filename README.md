@@ -170,8 +170,11 @@ at every corner (``signoff sim`` of the core testbench on commit 19c3461), short
 the design aims at (Design failures, detector gain fell with temperature). The crossings of
 doc/crossings.rst were run on an earlier design, before the input and output blocks were drawn,
 and have not been run again. The model's band and drive fit and its comparison with the
-transistors at the fitted and held-out points run in `make model-sweep` outside CI
-(doc/model-sweep.rst).
+transistors at the fitted and held-out points run in `make model-sweep` outside CI: on commit
+55671d9 (40.2 minutes wall and 166 CPU minutes on 8 cores, with .ci/run beside it for its first
+30 minutes) 10 of the 12 held-out points lie within 1 dB on P3f0 and 3 dB on HRR, and the two at
+-10 dBm, at tt and fast, read P3f0 3.0 and 4.0 dB above the transistors; both stand in
+signoff/pending (doc/model-sweep.rst).
 
 ## Documents
 
