@@ -563,3 +563,10 @@ Model's wake-up stopped at its first step
    quadrature is now a node of the core module and r² and q are bounded as u is; the wake runs at
    tt and slow and the tone at slow and 13.4 GHz then finished in 3 to 9 seconds (hand runs with
    that sweep's cards).
+
+Sweep's centre fit past signoff's time-out
+   A make model-sweep on commit 9efb4ba ran beside .ci/run and started its transistor runs beside
+   the centre fit; with the machine shared, the model testbench's command passed signoff's
+   30-minute limit at two corners and the sweep had no cards there. The centre fit now runs alone
+   on its three cores before the transistor runs start (commit 55671d9), and took 14 minutes in the
+   recorded sweep.

@@ -32,12 +32,12 @@ RANGE_DBM = (-5, -2.5, 0, 2.5, 5)
 EDGES = {"lo": {"fin_ghz": 11.7}, "hi": {"fin_ghz": 13.3}, "weak": {"pin_dbm": -5}, "strong": {"pin_dbm": 5}}
 
 CORE_FIGURES = ["vos_mv", "a_d1_v", "c3_f3_mv", "c3_f5_mv", "core_null_mv", "f0_slope_uv_per_mv",
-                "f0_floor_db", "f0_slope_deg", "f0_floor_deg", "d1_deg", "c3_f3_deg", "out_f0_gain_db", "out_f3_gain_db", "p_dc_mw"]
+                "f0_floor_db", "f0_slope_deg", "f0_floor_deg", "d1_deg", "c3_f3_deg", "out_f0_gain_db",
+                "out_f3_gain_db", "p_dc_mw"]
 
 # first guesses of the fitted parameters, and the fixed ones: the DC tails of the core and the
-# output pair, and their output capacitances; c_out follows the drawn output block and c_c3 sits
-# where the output pair's fit converges at tt (doc/model.rst); third_at_fit and fifth_at_fit become
-# i_third and i_fifth
+# output pair; third_at_fit and fifth_at_fit become i_third and i_fifth, and c3_total, the whole
+# capacitance at C3, becomes the core's c_c3 beside the pair's bases (fit, parameters_of)
 START = {
     "input": {"i_tail": 5.9e-3, "v_limit": 0.15, "c_d1": 145e-15},
     "core": {"nu": 1.3, "mu": 2.9, "third_at_fit": 1.4e-3, "fifth_at_fit": 0.22e-3, "c_feed": 1.4e-15,
@@ -215,6 +215,19 @@ def transistor_targets(runner, edges=False):
     return core, transistor, step, tau_envelope, (tau_bias, seed)
 
 
+def bases_load(pair):
+    """Capacitance that the output pair's bases put on C3: the coupling capacitor in series with
+    the base capacitance."""
+    coupling = pair.get("c_couple", COUPLING)
+    return coupling * pair["c_base"] / (coupling + pair["c_base"])
+
+
+def null_ratio_at_fit(card, vos):
+    """r at the fitted drive and Vos for a core card, (Vos_null / Vos)^nu: I_3 r^3 and I_5 r^5 are
+    the 3f0 and 5f0 currents that flow there."""
+    return (card["vos_null"] / vos) ** card["nu"]
+
+
 def fit(runner, core, step, tau_envelope, start, begin=None):
     """Model parameters of this corner: the detector and bias directly from the records, the rest by
     matching the model's core and detector testbenches to the transistors'. When `core` holds the
@@ -278,11 +291,9 @@ def fit(runner, core, step, tau_envelope, start, begin=None):
             block, name = knob.name.split(".")
             earlier = begin[block]
             if name == "c3_total":
-                pair_card = begin["output"]
-                coupling = pair_card.get("c_couple", COUPLING)
-                value = earlier["c_c3"] + coupling * pair_card["c_base"] / (coupling + pair_card["c_base"])
+                value = earlier["c_c3"] + bases_load(begin["output"])
             elif name in ("third_at_fit", "fifth_at_fit"):
-                ratio = (earlier["vos_null"] / (core["vos_mv"] * 1e-3)) ** earlier["nu"]
+                ratio = null_ratio_at_fit(earlier, core["vos_mv"] * 1e-3)
                 value = earlier["i_third"] * ratio ** 3 if name == "third_at_fit" else earlier["i_fifth"] * ratio ** 5
             elif name in earlier:
                 value = earlier[name]
@@ -311,15 +322,13 @@ def fit(runner, core, step, tau_envelope, start, begin=None):
         # the 3f0 and 5f0 currents are turned as they flow at the fitted drive and Vos, where the
         # drive is r times the tuned amplitude, so that moving the null or nu leaves them alone
         model = parameters["core"]
-        ratio = (model["vos_null"] / (core["vos_mv"] * 1e-3)) ** model["nu"]
+        ratio = null_ratio_at_fit(model, core["vos_mv"] * 1e-3)
         model["i_third"] = model.pop("third_at_fit") / ratio ** 3
         model["i_fifth"] = model.pop("fifth_at_fit") / ratio ** 5
 
         # the capacitance at c3 is turned as the whole that c3 sees, the core's own and the pair's
         # bases through their coupling capacitors in series, so that the pair's fit leaves c3 tuned
-        pair_card = parameters["output"]
-        coupling = pair_card.get("c_couple", COUPLING)
-        model["c_c3"] = model.pop("c3_total") - coupling * pair_card["c_base"] / (coupling + pair_card["c_base"])
+        model["c_c3"] = model.pop("c3_total") - bases_load(parameters["output"])
         if model["c_c3"] < 0:
             raise MeasurementError(f"the fit asks for {model['c_c3'] * 1e15:.1f} fF at c3 beside the pair's bases")
 

@@ -44,8 +44,8 @@ P3F0_BOUND_DB, HRR_BOUND_DB = 1.0, 3.0
 COLUMNS = ["corner", "pin_dbm", "fin_ghz", "p3f0_dbm", "hrr_db", "worst_order", "line1_dbc", "line2_dbc",
            "line4_dbc", "line5_dbc", "hrr_drift_db"]
 COMPARISON = ["corner", "pin_dbm", "fin_ghz", "kind", "hrr_model_db", "hrr_transistor_db", "hrr_error_db",
-              "p3f0_model_dbm", "p3f0_transistor_dbm", "p3f0_error_db", "hrr_centre_fit_db", "p3f0_centre_fit_dbm",
-              "within"]
+              "p3f0_model_dbm", "p3f0_transistor_dbm", "p3f0_error_db", "hrr_drift_db", "p3f0_drift_db",
+              "hrr_centre_fit_db", "p3f0_centre_fit_dbm", "within"]
 COMMAND = "make model-sweep"
 
 
@@ -158,6 +158,9 @@ def compare(corner, points, transistors, models, centre_models):
                      "hrr_model_db": model["hrr_db"], "hrr_transistor_db": transistor["hrr_db"],
                      "hrr_error_db": hrr_error, "p3f0_model_dbm": model["p3f0_dbm"],
                      "p3f0_transistor_dbm": transistor["p3f0_dbm"], "p3f0_error_db": p3f0_error,
+                     # change over the last 4 ns of the record, the larger of the model's and the transistors'
+                     "hrr_drift_db": max(model["hrr_drift_db"], transistor["hrr_drift_db"]),
+                     "p3f0_drift_db": max(model["p3f0_drift_db"], transistor["p3f0_drift_db"]),
                      "hrr_centre_fit_db": centre["hrr_db"] if centre else float("nan"),
                      "p3f0_centre_fit_dbm": centre["p3f0_dbm"] if centre else float("nan"),
                      "within": "yes" if abs(hrr_error) <= HRR_BOUND_DB and abs(p3f0_error) <= P3F0_BOUND_DB
@@ -214,17 +217,19 @@ def report(run, comparison, fits, sweeps, t_wake, failures):
               "Fitted points are read by a fit (the model testbench's at 0 dBm and 12.5 GHz, the band and drive "
               "fit's at the band's edges and the drive's ends); held-out points, 12.1 and 12.9 GHz and -10 and "
               "+8 dBm, are read by no fit. The model is the band and drive fit's; the last two columns give the "
-              f"centre fit's figures at the same point. A point is within when the model's HRR is within "
+              f"centre fit's figures at the same point, and the drift column the larger of the two records' change "
+              "over their last 4 ns. A point is within when the model's HRR is within "
               f"{HRR_BOUND_DB:g} dB of the transistors' and its P3f0 within {P3F0_BOUND_DB:g} dB.", "",
               ".. list-table:: Model against transistors",
               "   :header-rows: 1", "",
               "   * - Corner\n     - Point\n     - Kind\n     - HRR model (dB)\n     - HRR transistors (dB)\n"
-              "     - P3f0 model (dBm)\n     - P3f0 transistors (dBm)\n     - Within\n"
+              "     - P3f0 model (dBm)\n     - P3f0 transistors (dBm)\n     - Drift HRR, P3f0 (dB)\n     - Within\n"
               "     - HRR centre fit (dB)\n     - P3f0 centre fit (dBm)"]
     for row in comparison:
         lines.append(f"   * - {row['corner']}\n     - {point_name(row)}\n     - {row['kind']}\n"
                      f"     - {row['hrr_model_db']:.1f}\n     - {row['hrr_transistor_db']:.1f}\n"
                      f"     - {row['p3f0_model_dbm']:.2f}\n     - {row['p3f0_transistor_dbm']:.2f}\n"
+                     f"     - {row['hrr_drift_db']:.2f}, {row['p3f0_drift_db']:.3f}\n"
                      f"     - {row['within']}\n     - {row['hrr_centre_fit_db']:.1f}\n"
                      f"     - {row['p3f0_centre_fit_dbm']:.2f}")
     lines.append("")
