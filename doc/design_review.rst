@@ -515,3 +515,9 @@ and the figures are ``signoff sim`` runs on the working trees named in each row,
        extraction merges matched units), so the kit's per-instance area draw would not shrink.
        Common mode at D1 stays 58.3 dB or more below A at every corner.
      - input_d1_common_mode in signoff/addit_input.toml; hrr_mismatch
+   * - 47
+     - Found in use. A reference switched on with EN must first charge the mirror gates, so the
+       wake-up misses 20 ns, and the band-edge output holds at 0 dBm but not at -5 dBm.
+     - medium
+     - README and datasheet require the reference live in sleep and name the band-edge drive.
+     - wake; p3f0_band

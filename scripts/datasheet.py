@@ -544,7 +544,8 @@ def build(run_folder, sweep_folder, out):
                               "100 ohm differential, AC-coupled inside"],
         ["OUTP, OUTN", "output", "37.5 GHz into 100 ohm differential, DC at VDD through the output tank"],
         ["EN", "input", "1.5 V CMOS, active high. Low puts the macro to sleep."],
-        ["IREF", "input", "Sinks 100 uA from the user's reference, which may stay live in sleep."],
+        ["IREF", "input", "Sinks 100 uA from the user's reference, which must stay live in sleep. "
+                          "A reference switched on with EN fails the wake-up time."],
     ], [14, 12, 74])
 
     text += heading("Operating conditions", "-")
@@ -556,6 +557,8 @@ def build(run_folder, sweep_folder, out):
         ["Load, differential", "", "100", "", "ohm"],
         ["Reference current, IREF", "", "100", "", "uA"],
     ], [40, 15, 15, 15, 15])
+    text += paragraph("The band-edge output of -6 dBm holds at 0 dBm. With -5 dBm at the input it fails at the",
+                      "band edges.")
     text += paragraph("Every figure below is simulated at the three corners of the specification.")
     text += list_table("Corners", ["Corner", "Transistors", "Passives", "HBT", "VDD", "Temperature"], [
         [corner["name"], corner["process"], corner.get("res", "typical"), corner.get("hbt", "typical"),

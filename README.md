@@ -114,7 +114,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 | INP, INN | input | 12.5 GHz reference (11.7 to 13.3 GHz), 100 ohm differential, AC-coupled inside |
 | OUTP, OUTN | output | 37.5 GHz into 100 ohm differential, DC at VDD through the output tank |
 | EN | input | 1.5 V CMOS level, active high; low puts the macro to sleep |
-| IREF | input | sinks 100 uA from the user's reference; may stay live in sleep |
+| IREF | input | sinks 100 uA from the user's reference, which must stay live in sleep (a reference switched on with EN fails the wake-up time) |
 
 ## Tools
 
