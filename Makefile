@@ -61,10 +61,13 @@ crossings: layout
 	$(SIGNOFF) sim crossings/addit_crossings.toml tone --samples 0 --at pin_dbm=0 --at fin_ghz=12.5 \
 		--corner fast_hot_low,slow_fast_passives,fast_slow_passives,tt_half_beta \
 		--out build/sim/crossings-tone > build/crossings-tone.log || status=1; \
+	$(SIGNOFF) sim crossings/addit_crossings.toml tone --samples 0 --at pin_dbm=0 --at fin_ghz=11.7,12.5,13.3 \
+		--corner slow_hot_low,slow_hot_high \
+		--out build/sim/crossings-hot > build/crossings-hot.log || status=1; \
 	$(SIGNOFF) sim crossings/addit_crossings.toml input_block core_block detector_block output_block \
-		--corner fast_hot_low,slow_fast_passives,fast_slow_passives \
+		--corner fast_hot_low,slow_fast_passives,fast_slow_passives,slow_hot_low,slow_hot_high \
 		--out build/sim/crossings-blocks > build/crossings-blocks.log || status=1; \
-	grep -h "^row" build/crossings-tone.log build/crossings-blocks.log; \
+	grep -h "^row" build/crossings-tone.log build/crossings-hot.log build/crossings-blocks.log; \
 	exit $$status
 
 # the Verilog-A blocks; a generic target, because a native build may not load on another CPU

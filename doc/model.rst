@@ -13,10 +13,10 @@ Equations
 ---------
 
 Input pair (addit_input_va)
-   Each input leg is the schematic's 50 ohm to VSS, split so that the pair sees 0.55 of the leg
+   Each input leg is the schematic's 50 ohm to VSS, split so that the pair sees 0.75 of the leg
    voltage. The pair is a tanh transconductor into D1,
 
-   i(D1P) - i(D1N) = b · I_in · tanh(0.55 (v(INP) - v(INN)) / V_in),
+   i(D1P) - i(D1N) = b · I_in · tanh(0.75 (v(INP) - v(INN)) / V_in),
 
    where b is the share of full bias that the bias line IBIN carries (0 to 1 V). C_D1 to VSS on each
    side stands for the collectors and every input that loads D1, and R_D1 across D1 for the core's

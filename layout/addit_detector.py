@@ -15,7 +15,7 @@ SIZES = {
     "xswp": ("nmos", 10, 0.45, 2),
     "xmpref": ("pmos", 30, 0.5, 1),
     "xpup": ("pmos", 2, 0.45, 1),
-    "xmpin": ("pmos", 60, 0.5, 2),
+    "xmpin": ("pmos", 70, 0.5, 2),
     "xmpc": ("pmos", 60, 0.5, 2),
     "xmpo": ("pmos", 30, 0.5, 1),
     "xmpb1": ("pmos", 30, 0.5, 1),
@@ -134,7 +134,7 @@ def place(name, x, y, mode="R0"):
 
 PLACE = [
     # pmos, one nwell
-    ("xmpin", -31.5, 0.0, "T"), ("xmpc", 3.1, 0.0, "T"),
+    ("xmpin", -36.5, 0.0, "T"), ("xmpc", 3.1, 0.0, "T"),
     ("xmpref", -32.8, 3.6, "T"), ("xmpo", 1.8, 3.6, "T"),
     ("xmpb1", -30.2, 6.3, "T"), ("xmpe", 4.4, 6.3, "T"), ("xmpb", 13.4, 6.3, "T"), ("xpup", 18.9, 6.3, "T"),
     # nmos

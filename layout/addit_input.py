@@ -11,8 +11,8 @@ SIZES = {
     "pair": 4,                  # npn13G2 Nx of xq1, xq2
     "sink": 10,                 # xqsink1 .. xqsink6
     "reference": 2,             # xqref
-    "xrterm1": (10, 0.595),     # rppd w, l
-    "xrterm2": (10, 0.79),
+    "xrterm1": (16, 0.5),       # rppd w, l
+    "xrterm2": (10, 1.17),
     "xresink": (10, 0.5),
     "xreref": (2, 0.58),
     "xrbias": (1, 1.65),
@@ -141,9 +141,12 @@ def build(scratch):
     draw.mirrored_place(cells["input_xrterm1"], leg_left, upper_y)
     tap_stack = cap_left + cc + 0.6 + 0.55 + 0.35
     tap_y = (lower_top - 0.3 + upper_y - 0.13) / 2
+    upper_far = leg_left + SIZES["xrterm1"][0] - 0.02
+    lower_far = leg_left + SIZES["xrterm2"][0] - 0.02
     for sign, source in ((-1, "INP"), (1, "INN")):
-        far = sign * (leg_left + 9.98)
-        draw.rect("Metal1", sign * (tap_stack - 0.35), lower_top - 0.3, far, upper_y - 0.13)
+        far = sign * upper_far
+        draw.rect("Metal1", sign * (tap_stack - 0.35), lower_top - 0.3, sign * lower_far, lower_top)
+        draw.rect("Metal1", sign * (tap_stack - 0.35), lower_top, far, upper_y - 0.13)
         draw.place(m1_m5, sign * tap_stack, tap_y)
         draw.rect("Metal5", sign * (cap_left + cc), tap_y - 0.31, sign * (tap_stack + 0.35), tap_y + 0.31)
         x0, x1 = sorted((sign * (leg_left + 0.02), far))
@@ -156,7 +159,7 @@ def build(scratch):
     for sign in (-1, 1):
         x0, x1 = sorted((sign * spine_x[0], sign * spine_x[1]))
         draw.stack("Metal1", "Metal2", x0, bus[0], x1, lower_y - 0.13)
-        far = sign * (leg_left + 9.98)
+        far = sign * lower_far
         draw.rect("Metal1", min(x0, far), lower_y - 1.2, max(x1, far), lower_y - 0.13)
     draw.rect("Metal1", -55.0, bus[0], spine_x[1], bus[1])
     draw.pin("Metal1", "VSS", 5.0, bus[0], 9.0, bus[1])

@@ -7,7 +7,7 @@ module addit_input_va(vdd, vss, inp, inn, d1p, d1n, ibin, enb);
 
     // termination and tap of the schematic
     parameter real r_leg = 50 from (0:inf);
-    parameter real tap = 0.55 from (0:1];
+    parameter real tap = 0.75 from (0:1];
 
     // fitted
     parameter real i_tail = 4.4e-3 from (0:inf);

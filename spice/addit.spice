@@ -57,8 +57,10 @@ xctrapb trapb BN cap_cmim w=3.63u l=3.63u
 * 3f0 tanks, centred so that slow at 13.3 GHz and fast at 11.7 GHz, the two weakest band points,
 * read the same output power
 * lout is 5% below its value before the output block was drawn, whose tracks add about 20 fF a side
-xlmidp VDD C3P addit_inductor l=0.201n fq=37.5e9
-xlmidn VDD C3N addit_inductor l=0.201n fq=37.5e9
+* lmid sits 3% lower again, because slow and hot at 13.3 GHz is now the weakest point and fast at
+* 11.7 GHz has the margin
+xlmidp VDD C3P addit_inductor l=0.195n fq=37.5e9
+xlmidn VDD C3N addit_inductor l=0.195n fq=37.5e9
 xloutp VDD OUTP addit_inductor l=0.100n fq=37.5e9
 xloutn VDD OUTN addit_inductor l=0.100n fq=37.5e9
 

@@ -21,7 +21,8 @@ xmpref pgate pgate VDD VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=9p ad=9p ps=60.6u p
 xpup pgate enable VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * bias outputs
-xmpin IBIN pgate VDD VDD sg13_hv_pmos w=60u l=0.5u ng=2 as=18p ad=18p ps=121u pd=121u
+* 233 uA to the input tail, which drives d1 hard enough for the core with slow transistors hot
+xmpin IBIN pgate VDD VDD sg13_hv_pmos w=70u l=0.5u ng=2 as=21p ad=21p ps=141u pd=141u
 xmpc IBC pgate VDD VDD sg13_hv_pmos w=60u l=0.5u ng=2 as=18p ad=18p ps=121u pd=121u
 xmpo IBO pgate VDD VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=9p ad=9p ps=60.6u pd=60.6u
 

@@ -1,12 +1,13 @@
 .subckt addit_input VDD VSS INP INN D1P D1N IBIN ENB
 
 * termination and tap
-* each 50 ohm leg is split 22.5 + 27.5 ohm to vss, so the bases see 0.55 of the swing and the common mode is divided by the same ratio
-* lengths on the 5 nm drawing grid, which the kit's DRC requires of the resistor body
-xrtermp1 INP TAPP VSS rppd w=10u l=0.595u b=0
-xrtermp2 TAPP VSS VSS rppd w=10u l=0.79u b=0
-xrtermn1 INN TAPN VSS rppd w=10u l=0.595u b=0
-xrtermn2 TAPN VSS VSS rppd w=10u l=0.79u b=0
+* each 50 ohm leg is split 12.5 + 37.5 ohm to vss, so the bases see 0.75 of the swing and the common mode is divided by the same ratio
+* the quad's crossings soften with slow transistors hot, so the pair is driven this hard to keep the drive at d1 up there
+* the upper leg is widened rather than shortened, because the kit's rppd is at least 0.5 um long
+xrtermp1 INP TAPP VSS rppd w=16u l=0.5u b=0
+xrtermp2 TAPP VSS VSS rppd w=10u l=1.17u b=0
+xrtermn1 INN TAPN VSS rppd w=16u l=0.5u b=0
+xrtermn2 TAPN VSS VSS rppd w=10u l=1.17u b=0
 
 * coupling and base bias
 * the bottom plate sits on the tap, so its substrate capacitance loads 22.5 ohm rather than the base
@@ -27,7 +28,7 @@ xq1 D1P BASEP TAIL VSS npn13G2 Nx=4
 xq2 D1N BASEN TAIL VSS npn13G2 Nx=4
 
 * tail sink
-* six nx = 10 sinks at 1 mA run at the reference's current per emitter, so the 1:30 ratio holds over temperature
+* six nx = 10 sinks at 1.17 mA run at the reference's current per emitter, so the 1:30 ratio holds over temperature
 xqsink1 TAIL IBIN SINKE1 VSS npn13G2 Nx=10
 xqsink2 TAIL IBIN SINKE2 VSS npn13G2 Nx=10
 xqsink3 TAIL IBIN SINKE3 VSS npn13G2 Nx=10
