@@ -53,8 +53,8 @@ layout:
 pictures:
 	@for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/layout/$$cell.gds --png || exit 1; done
 
-# the crossings of the specification's ranges, once, outside CI; a missed row fails the target
-# only after both runs have recorded their figures
+# the crossings of the specification's ranges and the supply and temperature ends of each corner,
+# once, outside CI; a missed row fails the target only after every run has recorded its figures
 crossings: layout
 	@mkdir -p build
 	@status=0; \
@@ -64,10 +64,14 @@ crossings: layout
 	$(SIGNOFF) sim crossings/addit_crossings.toml tone --samples 0 --at pin_dbm=0 --at fin_ghz=11.7,12.5,13.3 \
 		--corner slow_hot_low,slow_hot_high \
 		--out build/sim/crossings-hot > build/crossings-hot.log || status=1; \
+	$(SIGNOFF) sim crossings/addit_crossings.toml tone --samples 0 --at pin_dbm=0 --at fin_ghz=11.7,12.5,13.3 \
+		--at vdd=1.425,1.575 --at temp=-20,85 --corner tt,slow,fast \
+		--out build/sim/crossings-ends > build/crossings-ends.log || status=1; \
 	$(SIGNOFF) sim crossings/addit_crossings.toml input_block core_block detector_block output_block \
 		--corner fast_hot_low,slow_fast_passives,fast_slow_passives,slow_hot_low,slow_hot_high \
 		--out build/sim/crossings-blocks > build/crossings-blocks.log || status=1; \
-	grep -h "^row" build/crossings-tone.log build/crossings-hot.log build/crossings-blocks.log; \
+	grep -h "^row" build/crossings-tone.log build/crossings-hot.log build/crossings-ends.log \
+		build/crossings-blocks.log; \
 	exit $$status
 
 # the Verilog-A blocks; a generic target, because a native build may not load on another CPU

@@ -191,9 +191,11 @@ results table is named.
      - high
      - With every block drawn, each circuit fault patches the block's schematic and its layout
        script alike and is rebuilt with make layout, so that LVS matches and the extraction carries
-       the slip: a series termination leg ten times too long in addit_input (caught by p3f0) and a
-       tail resistor ten times too long in addit_output (caught by the model's output row). The
-       layout fault patches the core's layout script alone and is caught by LVS.
+       the slip: a series termination leg ten times too long in addit_input, which p3f0 no longer
+       catches since the drive was raised (a listed miss in signoff/pending), and a tail resistor
+       ten times too long in addit_output (caught by the model's output row). Interstage
+       inductors ten times too large in the network are caught by p3f0. The layout fault patches
+       the core's layout script alone and is caught by LVS.
      - the faults check of signoff/addit.toml and signoff/addit_core.toml
    * - 19
      - 37 tone runs of a settled record, the model bench, faults and the drawn blocks add up to
@@ -521,3 +523,9 @@ and the figures are ``signoff sim`` runs on the working trees named in each row,
      - medium
      - README and datasheet require the reference live in sleep and name the band-edge drive.
      - wake; p3f0_band
+   * - 48
+     - At slow transistors and 85 C, which no corner runs, the band-edge output fell to -7.7 dBm,
+       because the quad's crossings soften hot.
+     - high
+     - Input tap 0.75, IBIN 233 uA, LMID 3% lower.
+     - p3f0_band of crossings/addit_crossings.toml

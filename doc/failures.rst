@@ -120,6 +120,21 @@ The deepest f0 null is not the best HRR
    junction would no longer track the quad's.
 
 
+Output at 3f0 low with slow transistors hot
+   The specification's corners pair slow with cold, so no corner ran slow HBTs at 85 C. Run there
+   (the crossings slow_hot_low and slow_hot_high, ``signoff sim`` of the tone testbench on commit
+   11d263a), the output read -7.48, -6.05 and -7.73 dBm at 11.7, 12.5 and 13.3 GHz and 1.425 V,
+   and -6.74, -5.34 and -7.03 dBm at 1.575 V, against -6 dBm. Against the same transistors cold,
+   A at D1 fell by 0.4 to 0.6 dB but the 3f0 at C3 by 3.2 to 3.5 dB, with the same share of the
+   drive at the bases. Cooling the quad alone gave back 1.8 dB and setting the slow HBT's emitter
+   resistance or junction capacitances to typical 1.1 dB each, so the quad's crossings near the
+   peaks of the drive soften with the thermal voltage and the emitter resistance. A steeper drive
+   sharpens them, and drive was the cheapest lever (0.5 to 0.6 dB per mW at that crossing, against
+   0.2 for the core tail). The input termination now taps 0.75 of the leg rather than 0.55, IBIN
+   is 233 uA rather than 200 uA and LMID is 3% smaller, and the crossing reads -5.35 dBm or more
+   (Crossings). Larger quad devices loaded D1 and gave nothing, and a Vos 3% higher gave 1.5 dB
+   more HRR hot but 0.45 dB of HRR drift at slow and -5 dBm, so it was left out.
+
 Input block
 -----------
 
@@ -570,3 +585,14 @@ Sweep's centre fit past signoff's time-out
    30-minute limit at two corners and the sweep had no cards there. The centre fit now runs alone
    on its three cores before the transistor runs start (commit 55671d9), and took 14 minutes in the
    recorded sweep.
+
+Pair's 5f0 gain out of reach at the larger drive
+   With the drive raised for slow transistors hot, the 3f0 at C3 rose to 380 mV at tt and the fit
+   stopped at a residual of 3.05 there (``make check`` in .ci/run on commit a57471a), because the
+   output pair's 5f0 gain over its f0 gain was 0.9 dB above the transistors'. C_out and V_out
+   moved that figure and the pair's f0 gain over its 3f0 gain the same way, so no pair of them
+   met both, and more runs of the stage took the residual only to 2.77 (``signoff sim`` of the
+   model testbench). The pair now carries a first-order lag T_pair, its transit time, which is
+   fitted to the 5f0 gain while C_out is held at 97 fF; the fit then ends at 0.83, 0.88 and 0.79
+   at tt, slow and fast (``signoff sim`` of the model testbench on the working tree of commit
+   COMMIT).

@@ -79,9 +79,11 @@ Output pair (addit_output_va)
    so the network's 2f0 trap across BP and BN acts on them as it does on the transistors. The pair
    steers its current into the output tank,
 
-   i(OUTP) - i(OUTN) = b · I_out · tanh(v(BP, BN) / V_out),
+   i(OUTP) - i(OUTN) = b · I_out · s,   T_pair · ds/dt + s = tanh(v(BP, BN) / V_out),
 
-   with a DC current of 9.5 mA split between the sides and C_out to VSS on each side. The 3f0 swing
+   where the lag T_pair stands for the pair's transit time, which takes its 5f0 down against its
+   f0. A DC current of 9.5 mA is split between the sides, and C_out of 97 fF, held rather than
+   fitted, loads each side to VSS. The 3f0 swing
    at the bases drives the pair well into limiting, so its gain pulses at 6f0 and mixes the 5f0
    line into f0 and the f0 line into 5f0; the f0 at the load is mostly that mixing, because the f0
    left at C3 is 44 to 49 dB under 3f0.
@@ -120,9 +122,10 @@ blocks, and never from DC transfer curves. Its steps:
       Vos_null or nu, which changes r there, leaves the 3f0 and 5f0 lines in place. The
       capacitance at C3 is turned as the whole that C3 sees, C_C3 and the bases through the
       coupling capacitors in series, so that a move of C_B leaves C3 tuned.
-   c. The output pair (I_out, V_out, C_out), for at most ten runs of the core testbench alone.
-   d. Stages b and c again, for at most six runs each, to take up what each moved of the other's
-      figures.
+   c. The output pair (I_out, V_out, T_pair), for at most sixteen runs of the core testbench
+      alone.
+   d. Stages b and c again, for at most six and twelve runs, to take up what each moved of the
+      other's figures.
 
    In stages a and b each parameter moves its own figure by a secant step. In stage c every
    figure follows all three parameters, so the first run is followed by one run with each
@@ -194,7 +197,7 @@ blocks, and never from DC transfer curves. Its steps:
      - gain of the output pair at f0 over its gain at 3f0
      - core
      - 2%
-   * - C_out
+   * - T_pair
      - gain of the output pair at 5f0 over its gain at f0
      - core
      - 0.3 dB
@@ -256,8 +259,8 @@ the centre fit and three are new:
 The drive's four figures each follow all four of its parameters, so that stage takes Newton steps
 on a probed Jacobian, as the output pair's stage does. The 3f0 at C3 and the output pair's 3f0
 gain at lo and hi, and the pair's 3f0 gain at weak over its gain at strong, are printed in fit.json
-but not fitted: the tanks' inductors and traps are the network's, the model's capacitances at C3
-and at the output are set by the 3f0 phase and the pair's 5f0 gain at 12.5 GHz, and the pair's
+but not fitted: the tanks' inductors and traps are the network's, the model's capacitance at C3
+is set by the 3f0 phase and the pair's lag by its 5f0 gain at 12.5 GHz, and the pair's
 tanh compresses as the fit at 0 dBm leaves it. Knobs for the output tank's band and the pair's
 compression were tried in hand runs and left out, because the pair's stage then stopped at
 residuals of 6 to 34 at tt and fast.

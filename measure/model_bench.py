@@ -43,7 +43,8 @@ START = {
     "core": {"nu": 1.3, "mu": 2.9, "third_at_fit": 1.4e-3, "fifth_at_fit": 0.22e-3, "c_feed": 1.4e-15,
              "c3_total": 85e-15, "i_tail": 6.3e-3},
     "detector": {"i_rest": 3e-3},
-    "output": {"i_limit": 14e-3, "v_limit": 0.21, "c_base": 40e-15, "i_bias": 9.5e-3, "c_out": 97e-15},
+    "output": {"i_limit": 14e-3, "v_limit": 0.21, "c_base": 40e-15, "i_bias": 9.5e-3, "c_out": 97e-15,
+               "tau_pair": 1e-12},
 }
 
 
@@ -262,8 +263,8 @@ def fit(runner, core, step, tau_envelope, start, begin=None):
         "out_f3_gain": Knob("output.i_limit", START["output"]["i_limit"], core["out_f3_gain"]),
         "out_gain_ratio": Knob("output.v_limit", START["output"]["v_limit"], core["out_gain_ratio"],
                                slope=0.3, low=0.02, high=5.0, largest=math.log(1.5)),
-        "out_fifth_db": Knob("output.c_out", START["output"]["c_out"], core["out_fifth_db"], kind="linear",
-                             slope=-4e13, low=20e-15, high=300e-15, largest=20e-15),
+        "out_fifth_db": Knob("output.tau_pair", START["output"]["tau_pair"], core["out_fifth_db"], kind="linear",
+                             slope=-1.5e12, low=0, high=20e-12, largest=1e-12),
     }
     drive = ["a_d1_v", "a_ratio", "d1_deg"]
     core_stage = ["third_ratio_log", "c3_f3_mv", "c3_f5_mv", "slope_ratio", "f0_slope_deg", "floor_mv",
@@ -392,8 +393,8 @@ def fit(runner, core, step, tau_envelope, start, begin=None):
     # core and the pair takes up what each moved of the other's figures
     # with the band's edges the drive's four figures each follow every one of its parameters, so they
     # too move together
-    stages = [(drive, 12 if edges else 8, bool(edges)), (core_stage, 14, False), (pair, 10, True),
-              (core_stage, 6, False), (pair, 6, True)]
+    stages = [(drive, 12 if edges else 8, bool(edges)), (core_stage, 14, False), (pair, 16, True),
+              (core_stage, 6, False), (pair, 12, True)]
     values = {knob.name: knob.value for knob in knobs.values()}
     for names, iterations, coupled in stages:
         stage = {name: knobs[name] for name in names}

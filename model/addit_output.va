@@ -17,6 +17,11 @@ module addit_output_va(vdd, vss, c3p, c3n, outp, outn, bp, bn, ibo, enb);
     parameter real i_limit = 17e-3 from (0:inf);
     parameter real v_limit = 0.25 from (0:inf);
     parameter real c_base = 40e-15 from [0:inf);
+    // the pair's transit lag, which takes its 5f0 down against its f0
+    parameter real tau_pair = 1e-12 from [0:inf);
+
+    // the steering, lagged by tau_pair
+    electrical steer;
 
     real on, signal;
 
@@ -28,7 +33,9 @@ module addit_output_va(vdd, vss, c3p, c3n, outp, outn, bp, bn, ibo, enb);
         I(bp, vss) <+ ddt(c_base * V(bp, vss)) + V(bp, vss) / r_base;
         I(bn, vss) <+ ddt(c_base * V(bn, vss)) + V(bn, vss) / r_base;
 
-        signal = i_limit * tanh(V(bp, bn) / v_limit);
+        I(steer) <+ V(steer) - tanh(V(bp, bn) / v_limit);
+        I(steer) <+ ddt(tau_pair * V(steer));
+        signal = i_limit * V(steer);
         I(outp, vss) <+ on * (i_bias + signal) / 2;
         I(outn, vss) <+ on * (i_bias - signal) / 2;
         I(outp, vss) <+ ddt(c_out * V(outp, vss));

@@ -10,7 +10,7 @@ xrtermn1 INN TAPN VSS rppd w=16u l=0.5u b=0
 xrtermn2 TAPN VSS VSS rppd w=10u l=1.17u b=0
 
 * coupling and base bias
-* the bottom plate sits on the tap, so its substrate capacitance loads 22.5 ohm rather than the base
+* the bottom plate sits on the tap, so its substrate capacitance loads 12.5 ohm rather than the base
 xccp BASEP TAPP cap_cmim w=14u l=14u
 xccn BASEN TAPN cap_cmim w=14u l=14u
 * the divider holds the bases at 0.9 of VDD, so the tail sits near 0.35 V at slow and rises to 0.6 V

@@ -4,7 +4,8 @@ Output power at the upper band edge at slow
 The row p3f0_band holds the 3f0 output at 11.7 and 13.3 GHz to -6 dBm at every corner, on the
 extracted core. It was missed at slow and 13.3 GHz through attempt 3 and is met after attempt 4,
 which follows the ledger below, with -4.2 dBm or more at every corner and band edge. Attempt 5
-re-centres the tanks for the fully drawn macro. Its tanks tune low there, because
+re-centres the tanks for the fully drawn macro, and attempt 6 raises the drive for slow
+transistors hot. Its tanks tune low there, because
 the wcs capacitors and HBT junctions are larger while the lumped inductors do not move, and the
 drive at D1 falls with the f0 tank. Attempts 2 and 3 were measured by ``signoff sim`` runs of the
 tone bench at 0 dBm, read over the last 16 periods of a settled record, on working trees that
@@ -62,6 +63,14 @@ is that of the README's results table.
      - Met. The drawing moved every 3f0 tank down by 3 to 6%, which cost the upper band edge at
        slow and helped the lower one at fast, so the two weak points came within 0.15 dB of each
        other before the retune.
+   * - 6
+     - The row missed with slow transistors hot (crossings slow_hot_low and slow_hot_high,
+       -7.73 dBm at 13.3 GHz and 1.425 V on commit 11d263a). The input termination taps 0.75 of
+       the leg rather than 0.55, IBIN is 233 rather than 200 uA and LMID is 0.195 nH, which gives
+       the core a steeper drive (Design failures, output at 3f0 low with slow transistors hot).
+     - -5.35 dBm at slow_hot_low and 13.3 GHz, -3.08 dBm at slow and 13.3 GHz (``signoff sim`` of
+       the tone testbench on the working tree of commit a57471a)
+     - Met at every corner, crossing and supply and temperature end (Crossings).
 
 Ledger of dB per mW
 -------------------

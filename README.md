@@ -147,7 +147,7 @@ the lumped inductors, traps and wire loads between the blocks from the schematic
 
 | Cell | Size (um) |
 |---|---|
-| addit_input | 100.2 x 66.0 |
+| addit_input | 106.2 x 66.0 |
 | addit_core | 89.2 x 88.9 |
 | addit_detector | 87.6 x 115.6 |
 | addit_output | 56.9 x 104.4 |
