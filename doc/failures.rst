@@ -595,4 +595,4 @@ Pair's 5f0 gain out of reach at the larger drive
    model testbench). The pair now carries a first-order lag T_pair, its transit time, which is
    fitted to the 5f0 gain while C_out is held at 97 fF; the fit then ends at 0.83, 0.88 and 0.79
    at tt, slow and fast (``signoff sim`` of the model testbench on the working tree of commit
-   COMMIT).
+   1f73744).
