@@ -4,7 +4,7 @@ Crossings
 The specification's corners pair slow transistors with slow passives, cold and at low supply, and
 fast with fast, hot and at high supply. The crossings that they leave out, and the supply and
 temperature ends of the tt, slow and fast corners, were run once with ``make crossings`` on commit
-COMMIT, from the configuration crossings/addit_crossings.toml, which CI does not run. Every block
+194f6e0, from the configuration crossings/addit_crossings.toml, which CI does not run. Every block
 is simulated from its extraction, with the lumped inductors, traps and wire loads between the
 blocks from the schematic, and every run is at 0 dBm. The tone figures are read from settled
 records (drift 0.25 dB or less on HRR and 0.04 dB or less on P3f0).

@@ -519,7 +519,7 @@ and the figures are ``signoff sim`` runs on the working trees named in each row,
      - input_d1_common_mode in signoff/addit_input.toml; hrr_mismatch
    * - 47
      - Found in use. A reference switched on with EN must first charge the mirror gates, so the
-       wake-up misses 20 ns, and the band-edge output holds at 0 dBm but not at -5 dBm.
+       wake-up misses 20 ns, and the band-edge output holds at 0 dBm but not at -5 dBm hot.
      - medium
      - README and datasheet require the reference live in sleep and name the band-edge drive.
      - wake; p3f0_band

@@ -272,8 +272,9 @@ The fitted cards are written beside each run as addit_model_params.spice, with f
 transistors' figures, the model's figures at the end of the fit and the residual.
 
 The fitted values of the model testbench in the ``make check`` run of ``.ci/run`` on a clean clone
-of commit 9efb4ba follow. The fit took 19, 21 and 22 model runs at tt, slow and fast and left
-residuals of 0.92, 0.47 and 0.88. R_D1, k and mu_5 keep their neutral values (1 Gohm, 1 and mu).
+of commit 194f6e0 follow. The fit took 16, 20 and 20 model runs at tt, slow and fast and left
+residuals of 0.83, 0.88 and 0.79. R_D1, k and mu_5 keep their neutral values (1 Gohm, 1 and mu),
+and C_out is held at 97 fF.
 The band and drive fit's cards are written by make model-sweep beside its runs
 (build/model-sweep/refit/CORNER/addit_model_params.spice).
 
@@ -286,129 +287,129 @@ The band and drive fit's cards are written by make model-sweep beside its runs
      - fast
      - Unit
    * - I_in
-     - 5.853
-     - 5.834
-     - 5.920
+     - 6.802
+     - 6.658
+     - 7.019
      - mA
    * - V_in
-     - 150.7
-     - 149.8
-     - 156.8
+     - 159.4
+     - 155.3
+     - 169.9
      - mV
    * - C_D1
-     - 144.0
-     - 152.0
-     - 135.6
+     - 141.6
+     - 149.6
+     - 132.8
      - fF
    * - I_3
-     - 2.174
-     - 2.186
-     - 1.849
+     - 2.833
+     - 2.803
+     - 2.467
      - mA
    * - I_5
-     - 0.3589
-     - 0.3938
-     - 0.2954
+     - 0.4776
+     - 0.4954
+     - 0.4008
      - mA
    * - nu
-     - 1.351
-     - 1.356
-     - 1.479
-     - 
+     - 1.293
+     - 1.268
+     - 1.394
+     -
    * - theta
-     - 2.5
-     - 2.7
-     - 1.9
+     - 2.1
+     - 2.8
+     - 1.3
      - degree
    * - mu
-     - 1.759
-     - 1.518
-     - 2.013
-     - 
+     - 1.514
+     - 1.28
+     - 1.612
+     -
    * - C_ft
-     - 0.256
-     - 0.379
-     - 0.190
+     - 0.298
+     - 0.425
+     - 0.316
      - fF
    * - Vos_null
-     - 265.4
-     - 276.2
-     - 235.7
+     - 330.6
+     - 342.8
+     - 294.6
      - mV
    * - C_C3
-     - 69.3
-     - 74.0
-     - 64.5
+     - 70.5
+     - 75.2
+     - 65.9
      - fF
    * - C_B
-     - 51.6
-     - 48.6
-     - 55.4
+     - 48.5
+     - 46.3
+     - 51.2
      - fF
    * - I_out
-     - 10.78
-     - 10.60
-     - 11.11
+     - 13.42
+     - 10.43
+     - 13.09
      - mA
    * - V_out
-     - 140.5
-     - 189.9
-     - 132.3
+     - 204
+     - 197.6
+     - 167.5
      - mV
-   * - C_out
-     - 63.6
-     - 118.9
-     - 80.0
-     - fF
+   * - T_pair
+     - 2
+     - 0.135
+     - 1.66
+     - ps
    * - A_null
-     - 0.9172
-     - 0.9517
-     - 0.8119
+     - 1.146
+     - 1.183
+     - 1.025
      - V
    * - Vos_fit
-     - 268.6
-     - 279.1
-     - 236.1
+     - 331
+     - 345.3
+     - 290.8
      - mV
    * - A_0
-     - 0.9172
-     - 0.9517
-     - 0.8119
+     - 1.146
+     - 1.183
+     - 1.025
      - V
    * - Vos_0
-     - 268.6
-     - 279.1
-     - 236.1
+     - 331
+     - 345.3
+     - 290.8
      - mV
    * - k_1
-     - 275.0
-     - 285.1
-     - 259.1
+     - 254.9
+     - 267.2
+     - 243.5
      - mV/V
    * - k_2
-     - -87.27
-     - -100.23
-     - -52.09
+     - -87.69
+     - -100.8
+     - -67.49
      - mV/V²
    * - tau_e
-     - 0.963
-     - 1.178
-     - 0.923
+     - 1.01
+     - 1.27
+     - 0.689
      - ns
    * - tau_b
+     - 0.937
      - 0.765
-     - 0.587
-     - 0.766
+     - 0.757
      - ns
    * - s
-     - 0.000636
-     - 1.78e-05
-     - 0.00164
-     - 
+     - 0.00328
+     - 0.00033
+     - 0.00133
+     -
    * - I_rest
-     - 1.597
-     - -0.212
-     - 2.828
+     - 2.114
+     - 0.3091
+     - 3.273
      - mA
 
 Comparison
@@ -424,7 +425,7 @@ is read from the last 16 periods of a 20 ns record, and its change over the last
 the model's and the transistors', is held by model_settled (HRR to f0, 1 dB), model_hrr_settled and
 model_p3f0_settled (0.3 dB), and model_range_settled (0.3 dB, the model from -5 to +5 dBm).
 
-.. list-table:: Model against transistors at 0 dBm and 12.5 GHz (make check in .ci/run, commit 9efb4ba)
+.. list-table:: Model against transistors at 0 dBm and 12.5 GHz (make check in .ci/run, commit 194f6e0)
    :header-rows: 1
 
    * - Figure
@@ -432,36 +433,36 @@ model_p3f0_settled (0.3 dB), and model_range_settled (0.3 dB, the model from -5 
      - slow
      - fast
    * - HRR to f0, model (dB)
-     - 52.92
-     - 61.19
-     - 49.80
+     - 47.97
+     - 53.02
+     - 45.23
    * - HRR to f0, transistors (dB)
-     - 53.32
-     - 60.05
-     - 51.18
+     - 48.38
+     - 52.66
+     - 46.18
    * - Worst-spur HRR, model (dB)
-     - 42.59
-     - 39.41
-     - 41.56
+     - 42.20
+     - 40.31
+     - 41.21
    * - Worst-spur HRR, transistors (dB)
-     - 42.62
-     - 39.23
-     - 42.00
+     - 42.52
+     - 40.21
+     - 41.64
    * - P3f0, model (dBm)
-     - -1.67
-     - -3.10
-     - -1.32
+     - -0.57
+     - -2.13
+     - -0.11
    * - P3f0, transistors (dBm)
-     - -1.63
-     - -3.11
-     - -1.31
+     - -0.62
+     - -2.12
+     - -0.05
    * - Worst HRR of the model, -5 to +5 dBm (dB)
-     - 35.15
-     - 31.86
-     - 34.55
+     - 38.97
+     - 36.02
+     - 37.30
 
 The worst spur is 5f0 for the model and for the transistors at every corner. The model's worst HRR
-over -5 to +5 dBm falls at -5 dBm at every corner (35.15, 31.86 and 34.55 dB), where its f0
+over -5 to +5 dBm falls at -5 dBm at every corner (38.97, 36.02 and 37.30 dB), where its f0
 grows; the stretch row model_hrr_range judges tt alone. The transistors' own figures over the drive
 and band are in doc/model-sweep.rst beside the band and drive fit.
 

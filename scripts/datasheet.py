@@ -398,7 +398,8 @@ def paragraph(*sentences):
 def pending_section(pending):
     if not pending:
         return paragraph("signoff/pending lists no row: every row is met and every part is built.")
-    return (paragraph("The rows below are not met yet, or name a part that is not built yet.",
+    return (paragraph("The rows below are not met yet, name a part that is not built yet, or name a planted",
+                      "fault that its row no longer catches.",
                       "Each stands in signoff/pending with its reason.")
             + list_table("Pending", ["Key", "Reason"],
                          [[f"``{key}``", escape(reason)] for key, reason in pending], [25, 75]))
@@ -557,8 +558,10 @@ def build(run_folder, sweep_folder, out):
         ["Load, differential", "", "100", "", "ohm"],
         ["Reference current, IREF", "", "100", "", "uA"],
     ], [40, 15, 15, 15, 15])
-    text += paragraph("The band-edge output of -6 dBm holds at 0 dBm. With -5 dBm at the input it fails at the",
-                      "band edges.")
+    text += paragraph("The band-edge output of -6 dBm holds at 0 dBm. With -5 dBm at the input it holds at the",
+                      "specification's corners (-4.57 dBm or more) but fails with slow transistors hot, where it",
+                      "falls to -8.14 dBm (``signoff sim`` of the tone testbench with crossings/addit_crossings.toml",
+                      "on commit 194f6e0).")
     text += paragraph("Every figure below is simulated at the three corners of the specification.")
     text += list_table("Corners", ["Corner", "Transistors", "Passives", "HBT", "VDD", "Temperature"], [
         [corner["name"], corner["process"], corner.get("res", "typical"), corner.get("hbt", "typical"),

@@ -88,3 +88,15 @@ testbench run that records C3 and the bases on the working tree of commit 1df372
      - Residuals 0.91, 0.46 and 0.85; HRR to f0 within 0.41, 1.19 and 1.39 dB; worst-spur HRR
        within 0.02, 0.18 and 0.45 dB; P3f0 within 0.04, 0.01 and 0.01 dB.
      - Met at every corner in the hand runs; the signoff runs are in doc/model.rst and the README.
+   * - 7
+     - After the drive at D1 was raised for slow transistors hot (commit a57471a), the pair's
+       stages given sixteen and twelve runs.
+     - Residual 2.77 at tt (3.05 in ``make check`` on commit a57471a); HRR to f0 within 0.63 dB.
+     - The pair's 5f0 gain over its f0 gain stayed 0.9 dB high, because C_out and V_out move it
+       and the pair's f0 over 3f0 gain the same way.
+   * - 8
+     - A first-order lag T_pair on the pair's steering, fitted to its 5f0 gain, with C_out held
+       at 97 fF.
+     - Residuals 0.83, 0.88 and 0.79; HRR to f0 within 0.41, 0.36 and 0.96 dB (``make check`` in
+       .ci/run on commit 194f6e0).
+     - Met at every corner.
