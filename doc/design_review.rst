@@ -166,8 +166,8 @@ results table is named.
        gives npn13G2 a BVCEO of 1.4 V minimum and 1.6 V typical.
      - medium
      - The pair's bases sit on a divider at 0.9 of VDD, which lifts the tail to about 0.6 V at
-       fast, where A is largest. The input pair peaks at 1.47 V (tt, 13.3 GHz) and 1.41 V at fast
-       and 13.3 GHz, and its average is 1.0 V or less. Each base sees about 1 kohm to a biased
+       fast, where A is largest. The input pair peaks at 1.59 V (tt, 13.3 GHz) and 1.54 V at fast
+       and 13.3 GHz (tone runs on commit a57471a), and its average is 1.0 V or less. Each base sees about 1 kohm to a biased
        node rather than the open base that BVCEO assumes. The price is VBC: at slow the pair's
        VBC peaks at 0.48 V at 0 dBm and 0.65 V at +5 dBm, above the plan's 0.3 V. The forward
        base-collector current at -20 C is part of every simulation, and the figures at slow and
