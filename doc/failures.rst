@@ -133,7 +133,12 @@ Output at 3f0 low with slow transistors hot
    0.2 for the core tail). The input termination now taps 0.75 of the leg rather than 0.55, IBIN
    is 233 uA rather than 200 uA and LMID is 3% smaller, and the crossing reads -5.35 dBm or more
    (Crossings). Larger quad devices loaded D1 and gave nothing, and a Vos 3% higher gave 1.5 dB
-   more HRR hot but 0.45 dB of HRR drift at slow and -5 dBm, so it was left out.
+   more HRR hot but 0.45 dB of HRR drift at slow and -5 dBm, so it was left out. An input tail
+   that rises with temperature would spend no power at tt, but hot at 13.3 GHz the tail alone
+   needed about 30% more current to reach -6 dBm and 40% for 0.5 dB of margin (hand runs with
+   the PMOS that feeds IBIN widened), against the 19% that a current proportional to absolute
+   temperature gains from 27 to 85 C. Such a current also needs a self-biased cell with its own
+   start-up, which the bias, mirrored from IREF, does not have.
 
 Input block
 -----------

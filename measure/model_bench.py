@@ -36,7 +36,7 @@ CORE_FIGURES = ["vos_mv", "a_d1_v", "c3_f3_mv", "c3_f5_mv", "core_null_mv", "f0_
                 "out_f3_gain_db", "p_dc_mw"]
 
 # first guesses of the fitted parameters, and the fixed ones: the DC tails of the core and the
-# output pair; third_at_fit and fifth_at_fit become i_third and i_fifth, and c3_total, the whole
+# output pair and the output's capacitance; third_at_fit and fifth_at_fit become i_third and i_fifth, and c3_total, the whole
 # capacitance at C3, becomes the core's c_c3 beside the pair's bases (fit, parameters_of)
 START = {
     "input": {"i_tail": 5.9e-3, "v_limit": 0.15, "c_d1": 145e-15},
