@@ -7,7 +7,8 @@ temperature ends of the tt, slow and fast corners, were run once with ``make cro
 194f6e0, from the configuration crossings/addit_crossings.toml, which CI does not run. Every block
 is simulated from its extraction, with the lumped inductors, traps and wire loads between the
 blocks from the schematic, and every run is at 0 dBm. The tone figures are read from settled
-records (drift 0.25 dB or less on HRR and 0.04 dB or less on P3f0).
+records (drift 0.25 dB or less on HRR and 0.04 dB or less on P3f0, and 0.007 dB on the fifth
+harmonic at D1), which the configuration's settled rows hold to 0.3 dB.
 
 .. list-table:: Corners of the crossing runs
    :header-rows: 1
