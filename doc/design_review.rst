@@ -524,8 +524,8 @@ and the figures are ``signoff sim`` runs on the working trees named in each row,
      - README and datasheet require the reference live in sleep and name the band-edge drive.
      - wake; p3f0_band
    * - 48
-     - At slow transistors and 85 C, which no corner runs, the band-edge output fell to -7.7 dBm,
-       because the quad's crossings soften hot.
+     - With slow transistors at 85 C, a crossing no corner runs, the band-edge output fell to
+       -7.7 dBm (commit 11d263a), as the quad's crossings soften hot.
      - high
      - Input tap 0.75, IBIN 233 uA, LMID 3% lower.
      - p3f0_band of crossings/addit_crossings.toml

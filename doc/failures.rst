@@ -123,20 +123,21 @@ The deepest f0 null is not the best HRR
 Output at 3f0 low with slow transistors hot
    The specification's corners pair slow with cold, so no corner ran slow HBTs at 85 C. Run there
    (the crossings slow_hot_low and slow_hot_high, ``signoff sim`` of the tone testbench on commit
-   11d263a), the output read -7.48, -6.05 and -7.73 dBm at 11.7, 12.5 and 13.3 GHz and 1.425 V,
-   and -6.74, -5.34 and -7.03 dBm at 1.575 V, against -6 dBm. Against the same transistors cold,
-   A at D1 fell by 0.4 to 0.6 dB but the 3f0 at C3 by 3.2 to 3.5 dB, with the same share of the
-   drive at the bases. Cooling the quad alone gave back 1.8 dB and setting the slow HBT's emitter
-   resistance or junction capacitances to typical 1.1 dB each, so the quad's crossings near the
-   peaks of the drive soften with the thermal voltage and the emitter resistance. A steeper drive
-   sharpens them, and drive was the cheapest lever (0.5 to 0.6 dB per mW at that crossing, against
-   0.2 for the core tail). The input termination now taps 0.75 of the leg rather than 0.55, IBIN
-   is 233 uA rather than 200 uA and LMID is 3% smaller, and the crossing reads -5.35 dBm or more
-   (Crossings). Larger quad devices loaded D1 and gave nothing, and a Vos 3% higher gave 1.5 dB
-   more HRR hot but 0.45 dB of HRR drift at slow and -5 dBm, so it was left out. An input tail
-   that rises with temperature would spend no power at tt, but hot at 13.3 GHz the tail alone
-   needed about 30% more current to reach -6 dBm and 40% for 0.5 dB of margin (hand runs with
-   the PMOS that feeds IBIN widened), against the 19% that a current proportional to absolute
+   11d263a), the output read -7.48, -6.05 and -7.73 dBm at 11.7, 12.5 and 13.3 GHz and 1.425 V, and
+   -6.74, -5.34 and -7.03 dBm at 1.575 V, against -6 dBm. Against the same transistors cold, A at D1
+   fell by 0.4 to 0.6 dB but the 3f0 at C3 by 3.2 to 3.5 dB, with the same share of the drive at the
+   bases. In hand runs of ngspice on copies of those runs' extracted netlists, cooling the quad
+   alone gave back 1.8 dB and setting the slow HBT's emitter resistance or junction capacitances to
+   typical 1.1 dB each, so the quad's crossings near the peaks of the drive soften with the thermal
+   voltage and the emitter resistance. A steeper drive sharpens them, and drive was the cheapest
+   lever (0.5 to 0.6 dB per mW at that crossing, against 0.2 for the core tail, in the same hand
+   runs). The input termination now taps 0.75 of the leg rather than 0.55, IBIN is 233 uA rather
+   than 200 uA and LMID is 3% smaller, and the crossing reads -5.35 dBm or more (Crossings). In the
+   same hand runs larger quad devices loaded D1 and gave nothing, and a Vos 3% higher gave 1.5 dB
+   more HRR hot but 0.45 dB of HRR drift at slow and -5 dBm, so it was left out. An input tail that
+   rises with temperature would spend no power at tt, but hot at 13.3 GHz the tail alone needed
+   about 30% more current to reach -6 dBm and 40% for 0.5 dB of margin (hand runs of the same kind
+   with the PMOS that feeds IBIN widened), against the 19% that a current proportional to absolute
    temperature gains from 27 to 85 C. Such a current also needs a self-biased cell with its own
    start-up, which the bias, mirrored from IREF, does not have.
 

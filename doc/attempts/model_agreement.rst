@@ -91,7 +91,8 @@ testbench run that records C3 and the bases on the working tree of commit 1df372
    * - 7
      - After the drive at D1 was raised for slow transistors hot (commit a57471a), the pair's
        stages given sixteen and twelve runs.
-     - Residual 2.77 at tt (3.05 in ``make check`` on commit a57471a); HRR to f0 within 0.63 dB.
+     - Residual 2.77 at tt (``signoff sim`` of the model testbench on the working tree of commit
+       1f73744 before the lag; 3.05 in ``make check`` on commit a57471a); HRR to f0 within 0.63 dB.
      - The pair's 5f0 gain over its f0 gain stayed 0.9 dB high, because C_out and V_out move it
        and the pair's f0 over 3f0 gain the same way.
    * - 8
