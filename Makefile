@@ -8,7 +8,7 @@ DRAWN := addit_input addit_core addit_detector addit_output
 MODULES := $(patsubst model/%.va,build/%.osdi,$(wildcard model/*.va))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim wake sizing test check results blocks layout pictures crossings model model-sweep datasheet clean
+.PHONY: sim wake sizing test check results blocks layout latchup pictures crossings model model-sweep datasheet clean
 
 # a missed row makes signoff sim exit non-zero; the summary still fails if a figure is missing
 sim:
@@ -29,7 +29,7 @@ sizing:
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-check: test layout model
+check: test layout latchup model
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -48,6 +48,10 @@ layout:
 		$(SIGNOFF) extract signoff/$$cell.toml $$cell || \
 			echo "make layout: $$cell does not extract; signoff run's lvs check reports why" >&2; \
 	done
+
+# LU.b for every part of N+ Activ, which the kit's deck in signoff run's drc check judges only shape by shape
+latchup: layout
+	@$(LAYOUT_PYTHON) scripts/latchup.py $(patsubst %,build/layout/%.gds,$(DRAWN))
 
 # the committed layout pictures in doc/
 pictures:

@@ -462,6 +462,13 @@ Straps of a narrow hv NMOS overlapped
    The output block's inverter NMOS was 0.5 um wide, and at that width the source and drain straps
    that the drawing lays over the fingers overlap. It is now 1 um wide, like the PMOS beside it.
 
+Detector sinks beyond the reach of their only substrate tie
+   The detector had one substrate tie, beside the switches, so the far ends of the sink rows and
+   the mirror row lay up to 44.4 um from it, where LU.b allows 20 um. The kit's deck passed them,
+   because it flags an N+ Activ shape only when no part of it is within reach. A tie strip now
+   runs between the sink rows and the mirror row, and ``make latchup`` judges every part of every
+   cell's N+ Activ.
+
 Extraction merges matched units
    The quad's devices are drawn as two units each, in common centroid, but the extraction merges
    parallel units into one device. The kit's statistical model draws its 10% area error once per

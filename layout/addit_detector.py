@@ -185,15 +185,18 @@ for name in ("xswp", "xmnb", "xmne", "xswsr", "xswsp", "xswsn"):
     PIN_T[name + ".s"], PIN_T[name + ".d"] = 0.0, 1.0
 PIN_T["xswp.s"], PIN_T["xswsr.d"] = 0.2, 0.75
 
-# the block has a single substrate tie
+# substrate ties, one beside the switches and a strip between the sink rows and the mirror row
+# the strip keeps every part of N+ Activ within 13.2 um of a tie, where LU.b allows 20 um. It lies
+# inside the nmos thick oxide (TGO.a), and its VSS leaves at the right end, clear of the device columns.
 # the nwell gets three ties, because LU.a wants every p+ diffusion within 20 um of one
-PTAP = (-0.5, 33.0)
+PTAPS = [(-41.4, 27.2, 82.6), (-0.5, 33.0, 1)]
 NTAPS = [(-22.5, -2.1), (0.6, -2.1), (22.0, -2.1)]
 
 
 def connect(drawing, devices):
     columns = {}
-    extra_pins = {"VSS": [(M1, PTAP[0] + 0.5, PTAP[1] + 0.5)], "VDD": [(M1, x + 0.5, y + 0.5) for x, y in NTAPS]}
+    extra_pins = {"VSS": [(M1, x + width - 0.5, y + 0.5) for x, y, width in PTAPS],
+                  "VDD": [(M1, x + 0.5, y + 0.5) for x, y in NTAPS]}
     for device in devices.values():
         for index, terminal in enumerate(TERMINALS[device.kind]):
             key = f"{device.name}.{terminal}"
@@ -255,7 +258,8 @@ def build(scratch):
         drawing.rect("ThickGateOx", min(xs), min(ys), max(xs), max(ys))
         if kind == "pmos":
             drawing.rect("NWell", min(xs), min(y for _, y in NTAPS) - 0.24, max(xs), max(ys))
-    drawing.tap(*PTAP)
+    for x, y, width in PTAPS:
+        drawing.tap(x, y, width=width)
     for x, y in NTAPS:
         drawing.tap(x, y, well=True)
 

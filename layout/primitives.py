@@ -129,19 +129,20 @@ class Drawing:
                                       (snap(max(x0, x1)), snap(max(y0, y1))), layer=number, datatype=2))
         self.cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=25))
 
-    def tap(self, x, y, well=False):
-        """A 1 x 1 um tie with its lower left corner at (x, y), in Metal1: to the substrate, or to an NWell."""
-        self.rect("Activ", x, y, x + 1, y + 1)
-        self.rect("Metal1", x + 0.08, y + 0.03, x + 0.92, y + 0.97)
-        for i in range(3):
+    def tap(self, x, y, well=False, width=1):
+        """A tie 1 um high and width um wide with its lower left corner at (x, y), in Metal1: to the
+        substrate, or to an NWell."""
+        self.rect("Activ", x, y, x + width, y + 1)
+        self.rect("Metal1", x + 0.08, y + 0.03, x + width - 0.08, y + 0.97)
+        for i in range(int((width - 0.32) / 0.34 + 1e-6) + 1):
             for j in range(3):
                 cx, cy = x + 0.08 + 0.34 * i, y + 0.08 + 0.34 * j
                 self.rect("Cont", cx, cy, cx + 0.16, cy + 0.16)
         if well:
-            self.rect("NWell", x - 0.24, y - 0.24, x + 1.24, y + 1.24)
+            self.rect("NWell", x - 0.24, y - 0.24, x + width + 0.24, y + 1.24)
         else:
-            self.rect("pSD", x - 0.03, y - 0.03, x + 1.03, y + 1.03)
-            self.rect("Substrate", x, y, x + 1, y + 1)
+            self.rect("pSD", x - 0.03, y - 0.03, x + width + 0.03, y + 1.03)
+            self.rect("Substrate", x, y, x + width, y + 1)
 
     def gate_contact(self, x, y, length):
         """Poly pad, contact and Metal1 over the gate of a one-finger nmosHV placed at (x, y),

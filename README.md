@@ -87,11 +87,12 @@ Two commands set up and check everything, from a clone with the tools below on t
 | Command | What it does |
 |---|---|
 | `make sim CORNER=slow` | runs the whole tripler at transistor level in ngspice at one corner (tt, slow or fast; default tt) and prints one line, such as `HRR 42.4 dB (extracted) P3f0 -0.6 dBm` |
-| `make check` | runs the unit tests of the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending; it fails when a run ends in SIGNOFF FAIL or SIGNOFF ERROR |
+| `make check` | runs the unit tests, draws the four blocks and judges their latch-up ties (`make latchup`), then runs `signoff run` on every configuration in signoff/ and prints signoff/pending; it fails when the latch-up check fails or a run ends in SIGNOFF FAIL or SIGNOFF ERROR |
 
 Other targets: `make wake` prints the wake-up settling time at a corner, `make layout` draws the
-four blocks with their gdstk scripts into build/layout and extracts each, `make pictures` redraws
-their pictures in doc/,
+four blocks with their gdstk scripts into build/layout and extracts each, `make latchup` holds
+every part of their N+ Activ within 20 um of a substrate tie, `make pictures` redraws their
+pictures in doc/,
 `make model` compiles the Verilog-A model of the four blocks into build/, `make model-sweep` fits
 the model at every corner at 12.5 GHz and then to the band's edges and the drive's ends, sweeps it
 over input power (-10 to +8 dBm) and frequency (11 to 14 GHz) with a wake-up, and runs the
@@ -126,7 +127,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 | Python 3 with NumPy | measurements, the model's fit, sizing tables, results table |
 | OpenVAF | compiles the Verilog-A model of model/ for ngspice |
 | matplotlib | the datasheet's plots (`make datasheet` installs it when missing) |
-| gdstk and KLayout's Python module (with the kit's PCells) | the layout scripts in layout/ |
+| gdstk and KLayout's Python module (with the kit's PCells) | the layout scripts in layout/ and the latch-up check |
 | GNU make | the commands above |
 | `signoff` | the project's sign-off command; it runs every bench at the specification's corners and holds each figure to its row |
 
@@ -146,12 +147,16 @@ LVS in its own configuration (signoff/addit_input.toml, addit_core.toml, addit_d
 addit_output.toml), and every bench of signoff/addit.toml simulates the four extractions, with only
 the lumped inductors, traps and wire loads between the blocks from the schematic.
 
-| Cell | Size (um) |
-|---|---|
-| addit_input | 106.2 x 66.0 |
-| addit_core | 89.2 x 88.9 |
-| addit_detector | 87.6 x 115.6 |
-| addit_output | 56.9 x 104.4 |
+The kit's deck flags an N+ Activ shape under LU.b only when no part of it lies within 20 um of a
+substrate tie, so `make latchup` (scripts/latchup.py) judges every part, and `make check` fails on
+a part beyond. The table gives each cell's farthest part.
+
+| Cell | Size (um) | Farthest N+ Activ from a substrate tie (um) |
+|---|---|---|
+| addit_input | 106.2 x 66.0 | 16.85 |
+| addit_core | 89.2 x 88.9 | 4.30 |
+| addit_detector | 87.6 x 115.6 | 13.20 |
+| addit_output | 56.9 x 104.4 | 18.59 |
 
 ![addit_input](doc/addit_input_layout.png)
 ![addit_core](doc/addit_core_layout.png)
@@ -177,6 +182,13 @@ fit and its comparison with the transistors at the fitted and held-out points ru
 CPU minutes on 6 cores, with `make crossings` beside it) 8 of the 12 held-out points lie within 1 dB
 on P3f0 and 3 dB on HRR. The four that do not (-10 dBm at every corner and +8 dBm at slow) and one
 fitted point (tt at 13.3 GHz, HRR 3.1 dB high) stand in signoff/pending.
+
+## Known issues
+
+Breaks of the kit's rules or of the project's own limits that `signoff run` does not show are
+listed here under the name of the check that finds them, with their figure. No miss is listed. The
+detector's LU.b (addit_detector:drc:addit_detector/LU.b), which the kit's deck passed, is met, and
+`make latchup` holds it in `make check`.
 
 ## Documents
 
