@@ -530,8 +530,8 @@ and the figures are ``signoff sim`` runs on the working trees named in each row,
      - Input tap 0.75, IBIN 233 uA, LMID 3% lower.
      - p3f0_band of crossings/addit_crossings.toml
    * - 49
-     - Found in use. The detector's sink and mirror rows reached 44.4 um from their only substrate
-       tie. LU.b allows 20 um, and the kit's deck judges whole shapes, so it passed.
+     - Found in use. Detector sink rows lay 44.4 um from their one tie (commit 8370636), past
+       LU.b's 20 um. The kit's deck judges whole shapes and passed them.
      - medium
-     - A tie strip between the rows, 13.2 um at most.
-     - ``make latchup`` in ``make check``
+     - A tie strip between the rows (13.2 um, commit daf058b).
+     - ``make latchup``

@@ -464,7 +464,8 @@ Straps of a narrow hv NMOS overlapped
 
 Detector sinks beyond the reach of their only substrate tie
    The detector had one substrate tie, beside the switches, so the far ends of the sink rows and
-   the mirror row lay up to 44.4 um from it, where LU.b allows 20 um. The kit's deck passed them,
+   the mirror row lay up to 44.4 um from it (``make latchup`` on the layout of commit 8370636),
+   where LU.b allows 20 um. The kit's deck passed them,
    because it flags an N+ Activ shape only when no part of it is within reach. A tie strip now
    runs between the sink rows and the mirror row, and ``make latchup`` judges every part of every
    cell's N+ Activ.
