@@ -464,11 +464,10 @@ Straps of a narrow hv NMOS overlapped
 
 Detector sinks beyond the reach of their only substrate tie
    The detector had one substrate tie, beside the switches, so the far ends of the sink rows and
-   the mirror row lay up to 44.4 um from it (``make latchup`` on the layout of commit 8370636),
-   where LU.b allows 20 um. The kit's deck passed them,
-   because it flags an N+ Activ shape only when no part of it is within reach. A tie strip now
-   runs between the sink rows and the mirror row, and ``make latchup`` judges every part of every
-   cell's N+ Activ.
+   the mirror row lay up to 44.4 um from it, where LU.b allows 20 um (scripts/latchup.py on the
+   detector drawn from commit 8370636). The kit's deck passed them, because it flags an N+ Activ
+   shape only when no part of it is within reach. A tie strip now runs between the sink rows and
+   the mirror row, and ``make latchup`` judges every part of every cell's N+ Activ.
 
 Extraction merges matched units
    The quad's devices are drawn as two units each, in common centroid, but the extraction merges

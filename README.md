@@ -149,7 +149,7 @@ the lumped inductors, traps and wire loads between the blocks from the schematic
 
 The kit's deck flags an N+ Activ shape under LU.b only when no part of it lies within 20 um of a
 substrate tie, so `make latchup` (scripts/latchup.py) judges every part, and `make check` fails on
-a part beyond. The table gives each cell's farthest part (`make latchup` on commit daf058b).
+a part beyond. The table gives each cell's farthest part (`make latchup` in .ci/run on commit c60a776).
 
 | Cell | Size (um) | Farthest N+ Activ from a substrate tie (um) |
 |---|---|---|
