@@ -467,7 +467,9 @@ Detector sinks beyond the reach of their only substrate tie
    the mirror row lay up to 44.4 um from it, where LU.b allows 20 um (scripts/latchup.py on the
    detector drawn from commit 8370636). The kit's deck passed them, because it flags an N+ Activ
    shape only when no part of it is within reach. A tie strip now runs between the sink rows and
-   the mirror row, and ``make latchup`` judges every part of every cell's N+ Activ.
+   the mirror row, and ``make latchup`` judges every part of every cell's N+ Activ. The strip
+   stays inside the nmos thick oxide, because a first strip that crossed its edge failed TGO.a in
+   the kit's DRC.
 
 Extraction merges matched units
    The quad's devices are drawn as two units each, in common centroid, but the extraction merges

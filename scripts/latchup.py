@@ -46,7 +46,7 @@ def reach(ties, radius_um, dbu):
     """The ties grown by a polygon of SIDES corners inscribed in a circle of radius_um."""
     corners = [db.Point(round(radius_um * math.cos(2 * math.pi * k / SIDES) / dbu),
                         round(radius_um * math.sin(2 * math.pi * k / SIDES) / dbu)) for k in range(SIDES)]
-    return (ties.minkowski_sum(db.Polygon(corners)) + ties).merged()
+    return ties.minkowski_sum(db.Polygon(corners)).merged()
 
 
 def beyond(n_active, ties, radius_um, dbu):
