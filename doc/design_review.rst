@@ -530,8 +530,8 @@ and the figures are ``signoff sim`` runs on the working trees named in each row,
      - Input tap 0.75, IBIN 233 uA, LMID 3% lower.
      - p3f0_band of crossings/addit_crossings.toml
    * - 49
-     - Found in use. Detector sink rows lay 44.4 um from their one tie (commit 8370636), past
+     - Found in use. Detector sink rows lay 44.4 um from their tie (commit 8370636), past
        LU.b's 20 um. The kit's deck judges whole shapes and passed them.
      - medium
-     - A tie strip between the rows (13.2 um, commit daf058b).
+     - A tie strip between the rows (13.2 um, .ci/run on c60a776).
      - ``make latchup``
